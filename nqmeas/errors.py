@@ -1,0 +1,2 @@
+class MeasurementError(Exception):
+    """A figure that can't be computed from the data given."""
