@@ -1,0 +1,52 @@
+* notch-quad adder_loop: FVF loop gain by double injection at each Mf gate, 3 x 3 input points
+* Run by benches/loop_break.py, which cuts each Mf gate from gf (return side) onto gb (forward side) and adds
+* vbrk_gbN gbN gfN and ibrk_gbN 0 gbN inside nq_adders.
+*@break nq_adders gb1 XMf1:2
+*@break nq_adders gb2 XMf2:2
+*@break nq_adders gb3 XMf3:2
+*@break nq_adders gb4 XMf4:2
+.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/wires.inc
+.include $ROOT/benches/drivers_dc.inc
+vpd pd 0 0
+
+.control
+set num_threads=1
+set wr_singlescale
+compose span values -0.2 0 0.2
+let ix = 0
+while ix < 3
+  let iy = 0
+  while iy < 3
+    let hx = span[ix]/2
+    let hy = span[iy]/2
+    let nhx = -hx
+    let nhy = -hy
+    alter vxp dc = hx
+    alter vxn dc = nhx
+    alter vyp dc = hy
+    alter vyn dc = nhy
+    let xmv = span[ix]*1000
+    let ymv = span[iy]*1000
+    let np = 3*ix + iy
+    set n = "$&np"
+    foreach a 1 2 3 4
+      set tag = p{$n}a{$a}
+      * voltage injection
+      alter @v.xdut.xadd.vbrk_gb{$a}[acmag] = 1
+      ac dec 20 10k 20g
+      wrdata {$tag}_v.dat v(xdut.xadd.gb{$a}) v(xdut.xadd.gf{$a})
+      alter @v.xdut.xadd.vbrk_gb{$a}[acmag] = 0
+      * current injection
+      alter @i.xdut.xadd.ibrk_gb{$a}[acmag] = 1
+      ac dec 20 10k 20g
+      wrdata {$tag}_i.dat i(v.xdut.xadd.vbrk_gb{$a})
+      alter @i.xdut.xadd.ibrk_gb{$a}[acmag] = 0
+      echo "{$tag} $&xmv $&ymv $a" >> loops.lst
+    end
+    let iy = iy + 1
+  end
+  let ix = ix + 1
+end
+.endc
+.end
