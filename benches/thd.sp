@@ -1,7 +1,11 @@
 * notch-quad thd: X 1 MHz 400 mVpp differential, Y +150 mV DC, harmonics of vop - von
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/wires.inc
-vpd pd 0 0
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* awake: pd held low by a kit inverter, as the controller drives it
+vpdb pdb 0 {vdd}
+xpd pd pdb vdd vss sg13g2_inv_1
 
 * X sine in antiphase, +-100 mV a side around vxcm; Y +150 mV around vycm
 vxp xpd xcm dc 0 sin(0 0.1 1meg 0 0 0)
@@ -18,12 +22,13 @@ save vop von xdut.outp xdut.outn
 tran 1n 4u 0 1n
 let vd = v(vop) - v(von)
 wrdata thd.dat vd
-let vd_pp = vecmax(vd) - vecmin(vd)
+let vout_pp_mv = 1000*(vecmax(vd) - vecmin(vd))
 let vload_max = vecmax(v(xdut.outp))
 let t = vecmax(v(xdut.outn))
 if t > vload_max
   let vload_max = t
 end
-echo "thd_vout_pp_mv = $&vd_pp" 
+echo "vout_pp_mv = $&vout_pp_mv"
+echo "vload_max_v = $&vload_max"
 .endc
 .end

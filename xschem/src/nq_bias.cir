@@ -13,9 +13,9 @@ XMpd vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; vbp diode: one unit, 4 uA
 XMup vbp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; holds vbp at vdd asleep: every pMOS source off
 XMcr vcmr vbp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; half unit, 2 uA into Rcr
 XRcr vcmr vss vss rppd w=0.5e-6 l=176e-6 b=0 m=1 ; vcmr 0.22 V, rppd like the loads
-XMxr vxcm vxcm vdd vdd sg13_lv_pmos w=0.43u l=1u ng=1 ; V-to-I replica at a sixth: X common mode gives 6 uA an adder at every corner
+XMxr vxcm vxcm vdd vdd sg13_lv_pmos w=0.67u l=1.5u ng=1 ; V-to-I replica at a sixth: X common mode gives 6 uA an adder at every corner
 XMxs vxcm vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 ; 1 uA through the X replica
 XMyc vycm vbp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ; quarter unit, 1 uA into the Y replica
 XMyr vycm vycm gref vss sg13_lv_nmos w=0.87u l=3u ng=1 ; M6 replica at a sixth: Y common mode follows Vgs6 and its body effect
-XRyr gref vss vss rppd w=0.5e-6 l=288e-6 b=0 m=1 ; quad gates centred near 0.18 V
+XRyr gref vss vss rppd w=0.5e-6 l=268e-6 b=0 m=1 ; quad gates centred near 0.18 V
 .ends

@@ -1,0 +1,67 @@
+* notch-quad feedthrough: X swept at Y = 0, full scale and offset, load window (one mismatch sample a run)
+.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/wires.inc
+.include $ROOT/benches/drivers_dc.inc
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* awake: pd held low by a kit inverter, as the controller drives it
+vpdb pdb 0 {vdd}
+xpd pd pdb vdd vss sg13g2_inv_1
+.option reltol=1e-4
+.control
+set num_threads=1
+let vload_max = -1
+let vload_min = 9
+let v00 = 0
+let vfs = 0
+
+* X sweep at Y = 0, 17 points
+let ix = 0
+while ix < 17
+  let vxv = -0.2 + 0.025*ix
+  let hx = vxv/2
+  let nhx = -hx
+  alter vxp dc = hx
+  alter vxn dc = nhx
+  op
+  let vo = v(vop) - v(von)
+  echo "$&vxv $&vo" >> ft_sweep.dat
+  foreach node xdut.outp xdut.outn
+    let t = v($node)
+    if t > vload_max
+      let vload_max = t
+    end
+    if t < vload_min
+      let vload_min = t
+    end
+  end
+  let ix = ix + 1
+end
+
+* full scale, then the zero-input output
+alter vxp dc = 0.1
+alter vxn dc = -0.1
+alter vyp dc = 0.1
+alter vyn dc = -0.1
+op
+let vfs = v(vop) - v(von)
+foreach node xdut.outp xdut.outn
+  let t = v($node)
+  if t > vload_max
+    let vload_max = t
+  end
+  if t < vload_min
+    let vload_min = t
+  end
+end
+alter vxp dc = 0
+alter vxn dc = 0
+alter vyp dc = 0
+alter vyn dc = 0
+op
+let v00 = v(vop) - v(von)
+echo "$&vfs $&v00" > ft_fs.dat
+echo "ft_vload_max_v = $&vload_max"
+echo "ft_vload_min_v = $&vload_min"
+.endc
+.end
