@@ -7,7 +7,7 @@ XMsw vda pd vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 ; sleep switch for the V-to-
 XMv1 f1 xp vda vda sg13_lv_pmos w=4u l=1.5u ng=1 ; V-to-I: K5 96 uA/V2, 6 uA at Vov 0.25 V so the low side stays above weak inversion; 6 um2 for matching, a = sqrt(K5/K6) about 0.5
 XM61 f1 yp g1 vss sg13_lv_nmos w=5.2u l=3u ng=1 ; follower M6: 15.6 um2 for 2 mV sigma, K6 about 4 K5
 XMf1 g1 gf1 vss vss sg13_lv_nmos w=28u l=1u ng=4 ; FVF sink: wide so it still sinks 12 uA with g near 0.05 V
-XRl1 f1 gf1 vss rppd w=0.5e-6 l=600e-6 b=0 m=1 ; level shift 2 uA x 215 kOhm lifts f1 so M6 stays saturated
+XRl1 f1 gf1 vss rppd w=0.5e-6 l=600e-6 b=0 m=1 ; level shift: 2 uA through about 200 kOhm lifts f1 by 0.4 V so M6 stays saturated
 XCl1 f1 gf1 cap_cmim w=6e-6 l=6e-6 m=1 ; bypass: with the 0.2 pF of Mf gate a lag network that helps the FVF loop
 XCf1 f1 vss cap_cmim w=4e-6 l=4e-6 m=1 ; FVF compensation: makes f the dominant pole of the loop
 XMs1 gf1 vbn vss vss sg13_lv_nmos w=4u l=2u ng=1 ; level-shift sink, 2 uA from vbn

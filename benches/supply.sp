@@ -1,0 +1,80 @@
+* notch-quad supply: active power at X = Y = 0 and at full scale, power-down current, clock running
+.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/wires.inc
+.include $ROOT/benches/logic_sleep.inc
+
+* schedule: burst rises at edge 5, inputs step to X = Y = +200 mV at edge 50, burst falls at edge 95,
+* then 150 clocks asleep
+.param tclk=10n tb={5n+5*tclk+0.3n} tq={5n+50*tclk+0.3n} tf={5n+95*tclk+0.3n} tr=4n
+* averaging windows: 20 clocks at the end of each active phase, 100 clocks from 50 clocks after sleep
+* At tt the sleep current still halves between 0.3 and 1.2 us after the edge; the two halves are printed.
+.param t0a={tq-20*tclk} t0b={tq} tfa={tf-20*tclk} tfb={tf} tsa={tf+50*tclk} tsb={tf+150*tclk}
+.param tstop={tsb+1n}
+.csparam vdd_v={vdd} tclk={tclk} tq={tq} t0a={t0a} t0b={t0b} tfa={tfa} tfb={tfb} tsa={tsa} tsb={tsb} tstop={tstop}
+vrst rst_n 0 pwl(0 0 25.3n 0 25.35n {vdd})
+vburst burst 0 pwl(0 0 {tb} 0 {tb+50p} {vdd} {tf} {vdd} {tf+50p} 0)
+
+* inputs: zero, then +200 mV on X and Y
+vxp xpd xcm dc 0 pwl(0 0 {tq} 0 {tq+tr} 0.1)
+vxn xnd xcm dc 0 pwl(0 0 {tq} 0 {tq+tr} -0.1)
+vyp ypd ycm dc 0 pwl(0 0 {tq} 0 {tq+tr} 0.1)
+vyn ynd ycm dc 0 pwl(0 0 {tq} 0 {tq+tr} -0.1)
+
+.option reltol=1e-4
+.control
+set num_threads=1
+save vop von pd ready i(vdd) i(viref)
+tran 1n $&tstop
+
+* a failed meas keeps its old value: every result starts at -1
+let t_r = -1
+let pd_0 = -1
+let pd_f = -1
+let pd_s = -1
+meas tran t_r when v(ready)=0.6 rise=1
+meas tran pd_0 max v(pd) from=$&t0a to=$&t0b
+meas tran pd_f max v(pd) from=$&tfa to=$&tfb
+meas tran pd_s min v(pd) from=$&tsa to=$&tsb
+if t_r < 0 or t_r > t0a
+  echo "supply: ready not up before the first window"
+  quit 1
+end
+if pd_0 > 0.1*vdd_v or pd_f > 0.1*vdd_v or pd_s < 0.9*vdd_v or pd_0 < 0 or pd_f < 0
+  echo "supply: pd not low in the active windows or not high in the sleep window"
+  quit 1
+end
+
+* supply plus iref current, into the macro
+let idd = -i(vdd) + i(viref)
+let i_0 = -1
+let i_f = -1
+let i_s = -1
+let i_s1 = -1
+let i_s2 = -1
+let tsm = (tsa + tsb)/2
+meas tran i_0 avg idd from=$&t0a to=$&t0b
+meas tran i_f avg idd from=$&tfa to=$&tfb
+meas tran i_s avg idd from=$&tsa to=$&tsb
+meas tran i_s1 avg idd from=$&tsa to=$&tsm
+meas tran i_s2 avg idd from=$&tsm to=$&tsb
+if i_0 < 0 or i_f < 0 or i_s < 0 or i_s1 < 0 or i_s2 < 0
+  echo "supply: an average is missing or negative"
+  quit 1
+end
+let p_zero = 1e6*vdd_v*i_0
+let p_fs = 1e6*vdd_v*i_f
+let p_max = p_zero
+if p_fs > p_max
+  let p_max = p_fs
+end
+let idd_ua = 1e6*i_s
+let idd_1_ua = 1e6*i_s1
+let idd_2_ua = 1e6*i_s2
+echo "p_active_uw = $&p_max"
+echo "p_active_zero_uw = $&p_zero"
+echo "p_active_fs_uw = $&p_fs"
+echo "idd_pd_ua = $&idd_ua"
+echo "idd_pd_first_half_ua = $&idd_1_ua"
+echo "idd_pd_second_half_ua = $&idd_2_ua"
+.endc
+.end
