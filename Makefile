@@ -38,6 +38,8 @@ burst: all
 	signoff sim $(CONFIG) burst --corner $(CORNER)
 
 signoff: all $(patsubst xschem/src/%.cir,build/sch/%.sch,$(wildcard xschem/src/*.cir))
+	@echo 'Open items (signoff/pending):'
+	@cat signoff/pending
 	signoff run $(CONFIG)
 
 ci: test signoff

@@ -10,8 +10,7 @@ xpd pd pdb vdd vss sg13g2_inv_1
 .option reltol=1e-4
 .control
 set num_threads=1
-let vload_max = -1
-let vload_min = 9
+echo "vloadp vloadn" > ft_loads.dat
 let v00 = 0
 let vfs = 0
 
@@ -26,15 +25,7 @@ while ix < 17
   op
   let vo = v(vop) - v(von)
   echo "$&vxv $&vo" >> ft_sweep.dat
-  foreach node xdut.outp xdut.outn
-    let t = v($node)
-    if t > vload_max
-      let vload_max = t
-    end
-    if t < vload_min
-      let vload_min = t
-    end
-  end
+  echo "$&v(xdut.outp) $&v(xdut.outn)" >> ft_loads.dat
   let ix = ix + 1
 end
 
@@ -45,15 +36,7 @@ alter vyp dc = 0.1
 alter vyn dc = -0.1
 op
 let vfs = v(vop) - v(von)
-foreach node xdut.outp xdut.outn
-  let t = v($node)
-  if t > vload_max
-    let vload_max = t
-  end
-  if t < vload_min
-    let vload_min = t
-  end
-end
+echo "$&v(xdut.outp) $&v(xdut.outn)" >> ft_loads.dat
 alter vxp dc = 0
 alter vxn dc = 0
 alter vyp dc = 0
@@ -61,7 +44,5 @@ alter vyn dc = 0
 op
 let v00 = v(vop) - v(von)
 echo "$&vfs $&v00" > ft_fs.dat
-echo "ft_vload_max_v = $&vload_max"
-echo "ft_vload_min_v = $&vload_min"
 .endc
 .end

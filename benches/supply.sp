@@ -63,14 +63,11 @@ if i_0 < 0 or i_f < 0 or i_s < 0 or i_s1 < 0 or i_s2 < 0
 end
 let p_zero = 1e6*vdd_v*i_0
 let p_fs = 1e6*vdd_v*i_f
-let p_max = p_zero
-if p_fs > p_max
-  let p_max = p_fs
-end
+echo "p_zero p_fs" > supply_power.dat
+echo "$&p_zero $&p_fs" >> supply_power.dat
 let idd_ua = 1e6*i_s
 let idd_1_ua = 1e6*i_s1
 let idd_2_ua = 1e6*i_s2
-echo "p_active_uw = $&p_max"
 echo "p_active_zero_uw = $&p_zero"
 echo "p_active_fs_uw = $&p_fs"
 echo "idd_pd_ua = $&idd_ua"

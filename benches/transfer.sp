@@ -6,19 +6,12 @@ vpd pd 0 0
 .option reltol=1e-4
 .control
 set num_threads=1
-set wr_singlescale
-let vload_max = -1
 let g_hi = 0
 let adder_gain = 0
 let follower_gain = 0
-let vload_min = 9
-let m_tail = 9
-let m_quad = 9
-let m_m6 = 9
-let m_vi = 9
-let m_sink = 9
-let m_foll = 9
-let m_ls = 9
+echo "x y vloadp vloadn tail_a tail_b quad1 quad2 quad3 quad4 vtoi1 vtoi2 vtoi3 vtoi4 m6_1 m6_2 m6_3 m6_4 shift1 shift2 shift3 shift4 sink_p sink_n foll_p foll_n" > margins.dat
+
+* grid, X outer
 let ix = 0
 while ix < 9
   let iy = 0
@@ -37,109 +30,38 @@ while ix < 9
     let vo = v(vop) - v(von)
     echo "$&vxv $&vyv $&vo" >> grid.dat
 
-    * load window
-    foreach node xdut.outp xdut.outn
-      let t = v($node)
-      if t > vload_max
-        let vload_max = t
-      end
-      if t < vload_min
-        let vload_min = t
-      end
-    end
-
-    * Vds - Vdsat, worst over the grid
-    let t = abs(@n.xdut.xcore.xmta.nsg13_lv_pmos[vds]) - @n.xdut.xcore.xmta.nsg13_lv_pmos[vdss]
-    if t < m_tail
-      let m_tail = t
-    end
-    let t = abs(@n.xdut.xcore.xm1.nsg13_lv_pmos[vds]) - @n.xdut.xcore.xm1.nsg13_lv_pmos[vdss]
-    if t < m_quad
-      let m_quad = t
-    end
-    let t = abs(@n.xdut.xcore.xm2.nsg13_lv_pmos[vds]) - @n.xdut.xcore.xm2.nsg13_lv_pmos[vdss]
-    if t < m_quad
-      let m_quad = t
-    end
-    let t = abs(@n.xdut.xcore.xm3.nsg13_lv_pmos[vds]) - @n.xdut.xcore.xm3.nsg13_lv_pmos[vdss]
-    if t < m_quad
-      let m_quad = t
-    end
-    let t = abs(@n.xdut.xcore.xm4.nsg13_lv_pmos[vds]) - @n.xdut.xcore.xm4.nsg13_lv_pmos[vdss]
-    if t < m_quad
-      let m_quad = t
-    end
-    let t = @n.xdut.xadd.xm61.nsg13_lv_nmos[vds] - @n.xdut.xadd.xm61.nsg13_lv_nmos[vdss]
-    if t < m_m6
-      let m_m6 = t
-    end
-    let t = @n.xdut.xadd.xm62.nsg13_lv_nmos[vds] - @n.xdut.xadd.xm62.nsg13_lv_nmos[vdss]
-    if t < m_m6
-      let m_m6 = t
-    end
-    let t = @n.xdut.xadd.xm63.nsg13_lv_nmos[vds] - @n.xdut.xadd.xm63.nsg13_lv_nmos[vdss]
-    if t < m_m6
-      let m_m6 = t
-    end
-    let t = @n.xdut.xadd.xm64.nsg13_lv_nmos[vds] - @n.xdut.xadd.xm64.nsg13_lv_nmos[vdss]
-    if t < m_m6
-      let m_m6 = t
-    end
-    let t = abs(@n.xdut.xadd.xmv1.nsg13_lv_pmos[vds]) - @n.xdut.xadd.xmv1.nsg13_lv_pmos[vdss]
-    if t < m_vi
-      let m_vi = t
-    end
-    let t = abs(@n.xdut.xadd.xmv2.nsg13_lv_pmos[vds]) - @n.xdut.xadd.xmv2.nsg13_lv_pmos[vdss]
-    if t < m_vi
-      let m_vi = t
-    end
-    let t = abs(@n.xdut.xadd.xmv3.nsg13_lv_pmos[vds]) - @n.xdut.xadd.xmv3.nsg13_lv_pmos[vdss]
-    if t < m_vi
-      let m_vi = t
-    end
-    let t = abs(@n.xdut.xadd.xmv4.nsg13_lv_pmos[vds]) - @n.xdut.xadd.xmv4.nsg13_lv_pmos[vdss]
-    if t < m_vi
-      let m_vi = t
-    end
-    let t = @n.xdut.xadd.xms1.nsg13_lv_nmos[vds] - @n.xdut.xadd.xms1.nsg13_lv_nmos[vdss]
-    if t < m_ls
-      let m_ls = t
-    end
-    let t = @n.xdut.xadd.xms3.nsg13_lv_nmos[vds] - @n.xdut.xadd.xms3.nsg13_lv_nmos[vdss]
-    if t < m_ls
-      let m_ls = t
-    end
-    let t = @n.xdut.xload.xm1.nsg13_lv_nmos[vds] - @n.xdut.xload.xm1.nsg13_lv_nmos[vdss]
-    if t < m_sink
-      let m_sink = t
-    end
-    let t = @n.xdut.xload.xm2.nsg13_lv_nmos[vds] - @n.xdut.xload.xm2.nsg13_lv_nmos[vdss]
-    if t < m_sink
-      let m_sink = t
-    end
-    let t = abs(@n.xdut.xload.xm20.nsg13_lv_pmos[vds]) - @n.xdut.xload.xm20.nsg13_lv_pmos[vdss]
-    if t < m_foll
-      let m_foll = t
-    end
-    let t = abs(@n.xdut.xload.xm21.nsg13_lv_pmos[vds]) - @n.xdut.xload.xm21.nsg13_lv_pmos[vdss]
-    if t < m_foll
-      let m_foll = t
-    end
+    * load nodes and Vds - Vdsat of every stack
+    let vlp = v(xdut.outp)
+    let vln = v(xdut.outn)
+    let tail_a = abs(@n.xdut.xcore.xmta.nsg13_lv_pmos[vds]) - @n.xdut.xcore.xmta.nsg13_lv_pmos[vdss]
+    let tail_b = abs(@n.xdut.xcore.xmtb.nsg13_lv_pmos[vds]) - @n.xdut.xcore.xmtb.nsg13_lv_pmos[vdss]
+    let quad1 = abs(@n.xdut.xcore.xm1.nsg13_lv_pmos[vds]) - @n.xdut.xcore.xm1.nsg13_lv_pmos[vdss]
+    let quad2 = abs(@n.xdut.xcore.xm2.nsg13_lv_pmos[vds]) - @n.xdut.xcore.xm2.nsg13_lv_pmos[vdss]
+    let quad3 = abs(@n.xdut.xcore.xm3.nsg13_lv_pmos[vds]) - @n.xdut.xcore.xm3.nsg13_lv_pmos[vdss]
+    let quad4 = abs(@n.xdut.xcore.xm4.nsg13_lv_pmos[vds]) - @n.xdut.xcore.xm4.nsg13_lv_pmos[vdss]
+    let vtoi1 = abs(@n.xdut.xadd.xmv1.nsg13_lv_pmos[vds]) - @n.xdut.xadd.xmv1.nsg13_lv_pmos[vdss]
+    let vtoi2 = abs(@n.xdut.xadd.xmv2.nsg13_lv_pmos[vds]) - @n.xdut.xadd.xmv2.nsg13_lv_pmos[vdss]
+    let vtoi3 = abs(@n.xdut.xadd.xmv3.nsg13_lv_pmos[vds]) - @n.xdut.xadd.xmv3.nsg13_lv_pmos[vdss]
+    let vtoi4 = abs(@n.xdut.xadd.xmv4.nsg13_lv_pmos[vds]) - @n.xdut.xadd.xmv4.nsg13_lv_pmos[vdss]
+    let m6_1 = abs(@n.xdut.xadd.xm61.nsg13_lv_nmos[vds]) - @n.xdut.xadd.xm61.nsg13_lv_nmos[vdss]
+    let m6_2 = abs(@n.xdut.xadd.xm62.nsg13_lv_nmos[vds]) - @n.xdut.xadd.xm62.nsg13_lv_nmos[vdss]
+    let m6_3 = abs(@n.xdut.xadd.xm63.nsg13_lv_nmos[vds]) - @n.xdut.xadd.xm63.nsg13_lv_nmos[vdss]
+    let m6_4 = abs(@n.xdut.xadd.xm64.nsg13_lv_nmos[vds]) - @n.xdut.xadd.xm64.nsg13_lv_nmos[vdss]
+    let shift1 = abs(@n.xdut.xadd.xms1.nsg13_lv_nmos[vds]) - @n.xdut.xadd.xms1.nsg13_lv_nmos[vdss]
+    let shift2 = abs(@n.xdut.xadd.xms2.nsg13_lv_nmos[vds]) - @n.xdut.xadd.xms2.nsg13_lv_nmos[vdss]
+    let shift3 = abs(@n.xdut.xadd.xms3.nsg13_lv_nmos[vds]) - @n.xdut.xadd.xms3.nsg13_lv_nmos[vdss]
+    let shift4 = abs(@n.xdut.xadd.xms4.nsg13_lv_nmos[vds]) - @n.xdut.xadd.xms4.nsg13_lv_nmos[vdss]
+    let sink_p = abs(@n.xdut.xload.xm1.nsg13_lv_nmos[vds]) - @n.xdut.xload.xm1.nsg13_lv_nmos[vdss]
+    let sink_n = abs(@n.xdut.xload.xm2.nsg13_lv_nmos[vds]) - @n.xdut.xload.xm2.nsg13_lv_nmos[vdss]
+    let foll_p = abs(@n.xdut.xload.xm20.nsg13_lv_pmos[vds]) - @n.xdut.xload.xm20.nsg13_lv_pmos[vdss]
+    let foll_n = abs(@n.xdut.xload.xm21.nsg13_lv_pmos[vds]) - @n.xdut.xload.xm21.nsg13_lv_pmos[vdss]
+    echo "$&vxv $&vyv $&vlp $&vln $&tail_a $&tail_b $&quad1 $&quad2 $&quad3 $&quad4 $&vtoi1 $&vtoi2 $&vtoi3 $&vtoi4 $&m6_1 $&m6_2 $&m6_3 $&m6_4 $&shift1 $&shift2 $&shift3 $&shift4 $&sink_p $&sink_n $&foll_p $&foll_n" >> margins.dat
     let iy = iy + 1
   end
   let ix = ix + 1
 end
-echo "vload_max_v = $&vload_max"
-echo "vload_min_v = $&vload_min"
-echo "tail_margin_v = $&m_tail"
-echo "quad_margin_v = $&m_quad"
-echo "m6_margin_v = $&m_m6"
-echo "vtoi_margin_v = $&m_vi"
-echo "shift_sink_margin_v = $&m_ls"
-echo "sink_margin_v = $&m_sink"
-echo "follower_margin_v = $&m_foll"
 
-* adder and follower gains at X = 0, Y = +-10 mV
+* adder gain at X = 0, Y = +-10 mV
 alter vxp dc = 0
 alter vxn dc = 0
 alter vyp dc = 0.005
@@ -150,6 +72,8 @@ alter vyp dc = -0.005
 alter vyn dc = 0.005
 op
 let adder_gain = (g_hi - (v(xdut.g1) - v(xdut.g2))) / 0.02
+
+* follower gain at full scale
 alter vyp dc = 0.1
 alter vyn dc = -0.1
 alter vxp dc = 0.1

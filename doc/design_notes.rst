@@ -254,7 +254,10 @@ drew 162 uA from vdd plus the 10 uA reference, 206 uW at tt. Fix: followers 12 u
 
 **Thin FVF loop margin.** The first loop bench gave 46.7 deg at ff_cold. A larger bypass MIM made it worse
 (36.5 deg at 150 fF), because the bypass and Mf's 0.2 pF gate form a lag network that was helping. Fix: a 24 fF
-MIM from the FVF node to ground; 53 to 55 deg at every corner. It cost about 10% of bandwidth.
+MIM from the FVF node to ground; 53 to 55 deg at every corner. It cost about 10% of bandwidth, and the wake-up at
+ss_cold went from 101 to 132 ns, because the FVF nodes now settle more slowly after the power-down edge (wake bench
+at ss_cold with Cf shrunk to 1 um2 in a scratch copy). The larger level-shift returns below add another 10 ns
+through their gate load on vbp.
 
 **Load gain lower than budgeted.** The sinks' output conductance (10 to 40 uS) shunts RL, so 26 kOhm gave only
 20 kOhm. Fix: 33 kOhm, which gives 22 to 26 kOhm with the sinks.
@@ -264,7 +267,7 @@ about 20 mV at full scale through their square-law curvature. Fix: one pair per 
 tail.
 
 **CMFB mirror pole.** A 10/2 um mirror in the CMFB gave 35 to 47 deg. Fix: 7.5/1.5 um and two 8 x 8 um MIMs from
-the tail nodes to the sink gate line as a feedforward zero: 73 to 81 deg on the whole circuit.
+the tail nodes to the sink gate line as a feedforward zero: 74 to 83 deg on the whole circuit.
 
 **Controller counted twice per clock in d_cosim.** An adc_bridge with in_low below in_high outputs X in the band,
 and Icarus takes 0 to X and X to 1 as two rising edges. Fix: in_low equal to in_high on every bridge into the
@@ -277,6 +280,14 @@ run. Fix: a 1 TOhm shunt on every node in that bench.
 **Load node above 0.35 V at the ff, wcs, 0 C crossing (open).** ``make crossings``: 0.358 V, because vcmr is a
 current into rppd and rises with the wcs resistors while the cold fast quad gives the largest swing. Recorded in
 doc/crossings.md and listed in signoff/pending.
+
+**Feedthrough close to the limit.** A first 30-sample run at tt gave 4.17 %FS against 4. Switching mismatch on
+one block at a time put 3.4 %FS in the adders (V-to-I devices 2.1, level shift 1.9, M6 1.4) and 1.8 in the quad.
+Fix: V-to-I devices 4/1.5 um (6 um2) and level-shift returns 6/1.5 um (9 um2): 2.61 %FS.
+
+**d_cosim serves one analysis.** An operating point before the burst transient leaves the controller dead ("This
+VVP simulation has already run"). The burst bench therefore takes its grid inside the transient, with the macro
+held awake ten clocks a point, and fits the bilinear surface to those settled points.
 
 **Output offset (open).** The feedthrough bench's 30 samples at tt give an output offset of 9.3 mV sigma, 6.7% of
 full scale. A quad gate offset reaches the output with the gain gm(quad) RL, about 2.5, and most of it comes from

@@ -27,7 +27,7 @@ First review
      - The load node had no window; a node fell out of the sinks' saturation or reached the followers' ceiling.
      - High
      - CMFB on the sinks holds the load common mode at vcmr; one sense pair per load node.
-     - transfer: highest node 0.294 to 0.302 V, lowest 0.136 to 0.171 V over the corners (met); cmfb_loop 73 to 81
+     - transfer: highest node 0.294 to 0.302 V, lowest 0.136 to 0.171 V over the corners (met); cmfb_loop 74 to 83
        deg (met). The sinks' own Vds - Vdsat is 10 to 40 mV (sink_headroom, open).
    * - R3
      - The tail left saturation at ss_hot.
@@ -50,7 +50,7 @@ First review
      - The adder current followed the input common mode and Vtn.
      - High
      - Fallback V-to-I devices, with the X common mode taken from a V-to-I replica (vxcm) at 6 uA an adder.
-     - supply at tt at X = Y = 0 and at X = Y = +200 mV: SUPPLY_R6; transfer and thd at ss_cold met.
+     - supply at tt at X = Y = 0 and at X = Y = +200 mV: 159.8 uW at X = Y = 0 and 165.0 uW at X = Y = +200 mV (met, against 200); transfer and thd at ss_cold met.
    * - R7
      - A switch in the V-to-I drain pushed it out of saturation.
      - High
@@ -62,12 +62,12 @@ First review
      - The feedthrough budget spent 4% twice and left out the adders.
      - High
      - Quad 5.2 um2, M6 15.6 um2, V-to-I 6 um2, level-shift return 9 um2, each its own instance.
-     - feedthrough, 30 samples at tt: FEEDTHROUGH_R8 (met, against 4).
+     - feedthrough, 30 samples at tt: 2.61 %FS mean plus 3 sigma (met, against 4).
    * - R9
      - Wake-up was set by the bias lines slewing on the reference current.
      - High
      - Tail Vdsat near 0.15 V at 48 uA (0.5 pF on vbp); no fs boost needed so far.
-     - wake: 76 ns at tt, 93 ns at ss_cold and ss_hot, 78 ns at ff_hot (met); burst: BURST_R9.
+     - wake: 115 ns at tt, 132 ns at ss_cold, 108 ns at ss_hot, 116 ns at ff_hot (met, against 200); burst: products within 1.12 %FS at tt and 1.47 %FS at ss_cold of the bilinear fit, sampled the clock after ready (met).
    * - R10
      - The controller's clock while asleep draws 50 times the power-down limit.
      - High
@@ -77,13 +77,13 @@ First review
    * - R11
      - ready could rise before the product settled; a burst held through reset was never seen.
      - High
-     - WAKE_CYCLES of 24 (240 ns) against a worst wake of 93 ns; pd from the burst level; counter held clear.
-     - burst: BURST_R11. The logic bench's cases come with the controller's bench (open).
+     - WAKE_CYCLES of 24 (240 ns) against a worst wake of 132 ns (at least 20 and 1.2 times the wake, 16 clocks); pd from the burst level; counter held clear.
+     - burst: ready after 24 clocks at every corner, products within 1.47 %FS (met). The logic bench's cases come with the controller's bench (open).
    * - R12
      - Power-down current had no leakage budget, and the bench could not see the logic.
      - High
      - Two off devices in series in the tail; vbp held at vdd and vbn at vss asleep.
-     - supply: SUPPLY_R12 at ff_hot, analog part only (the logic's share is open, as R10).
+     - supply: 0.191 uA at ff_hot, analog part only (the logic's share is open, as R10).
 
 Second review
 -------------
@@ -115,8 +115,8 @@ Second review
      - The sinks' mismatch is out of the budget and swamps the product; the load node moves above 0.35 V.
      - High
      - 80 um2 sinks; the feedthrough run reports the output offset and the load-node extremes in every sample.
-     - feedthrough, 30 samples at tt: highest load node LOADMM_V in every sample (load_node_mismatch, met); output
-       offset OFFSET_SIGMA (output_offset, open). X feedthrough excludes the static offset.
+     - feedthrough, 30 samples at tt: highest load node 0.319 V in every sample (load_node_mismatch, met); output
+       offset 9.3 mV sigma, 20.7 %FS as mean plus 3 sigma (output_offset, open). X feedthrough excludes the static offset.
    * - 4
      - No RL meets both full scale and the load window when resistors and MOS corners cross.
      - Medium

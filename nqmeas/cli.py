@@ -14,6 +14,7 @@ from .frequency import bandwidth, middlebrook, phase_margin
 from .spectrum import thd_dbc
 from .transfer import bilinear, burst_error, feedthrough, read_feedthrough, read_points
 from .transient import settling_time
+from .worst import parse_figure, read_named_table, worst
 from .wrdata import read_wrdata
 
 
@@ -71,6 +72,13 @@ def run_feedthrough(options):
     return feedthrough(sweeps, full_scales)
 
 
+def run_worst(options):
+    figures = [parse_figure(text, "min") for text in options.min] + [parse_figure(text, "max") for text in options.max]
+    if not figures:
+        raise MeasurementError("no --min or --max figure asked for")
+    return worst(read_named_table(options.file), figures)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="python3 -m nqmeas", description="notch-quad bench measurements")
     commands = top.add_subparsers(dest="command", required=True)
@@ -118,6 +126,12 @@ def parser():
     command.add_argument("full_scale")
     command.add_argument("--samples", type=int, default=1, help="mismatch samples expected at least (1)")
     command.set_defaults(run=run_feedthrough)
+
+    command = commands.add_parser("worst", help="lowest or highest of named columns over every row")
+    command.add_argument("file")
+    command.add_argument("--min", action="append", default=[], help="NAME=COLUMN[,COLUMN...], the lowest")
+    command.add_argument("--max", action="append", default=[], help="NAME=COLUMN[,COLUMN...], the highest")
+    command.set_defaults(run=run_worst)
 
     return top
 

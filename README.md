@@ -23,9 +23,29 @@ macro and switches it off between bursts, and a small SystemVerilog controller s
 ## Results
 
 Figures from `signoff run signoff/notch_quad.toml` on the schematic (transistors, kit models, estimated wire
-loads); no block is laid out yet. The worst corner is named; the full table is in doc/datasheet.md.
+loads) at the five corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, 0 C)
+and ff_hot (1.32 V, 85 C). No block is laid out yet. The table by corner is in doc/datasheet.md.
 
-RESULTS_TABLE
+| Figure | Limit | Worst on the schematic | Corner | Status |
+|---|---|---|---|---|
+| Full-scale output | at least 100 mV | 122.5 mV | ff_hot | met |
+| Nonlinearity | at most 3 %FS (stretch 2) | 2.60 %FS | ss_cold | met (stretch missed) |
+| Highest load node | at most 0.35 V | 0.302 V | ss_hot | met |
+| THD, X 1 MHz 400 mVpp, Y 150 mV | at most -28 dBc | -36.1 dBc | ss_cold | met |
+| Bandwidth into 200 fF | at least 40 MHz, extracted | 48.9 MHz | ss_hot | schematic only; no layout yet |
+| Wake-up to 1% | at most 200 ns | 132 ns | ss_cold | met |
+| Power-down current | at most 0.5 uA at ff_hot | 0.191 uA | ff_hot | met for the analog part; controller not counted yet |
+| Active power | at most 200 uW at tt | 165 uW | tt | met |
+| X feedthrough, mean + 3 sigma of 30 samples | at most 4 %FS | 2.61 %FS | tt | met |
+| Ten-burst product against the bilinear fit | at most 3 %FS | 1.47 %FS | ss_cold | met (1.12 %FS at tt) |
+| FVF loop phase margin | at least 45 deg | 53.1 deg | ff_cold | met |
+| CMFB loop phase margin | at least 45 deg | 74.0 deg | ff_hot | met |
+| Model agreement, output noise | at most 3 %, 1 mV rms | | | model not built yet |
+| Logic bench, reset test, slack, routing | | | | not built yet |
+
+The project's own rows (every stack's Vds - Vdsat, the lowest load node, the load node and the output offset
+under mismatch) are in the same run; the open ones are listed in signoff/pending. Corner crossings outside
+sign-off are recorded in doc/crossings.md.
 
 ## Quick start
 
@@ -45,13 +65,13 @@ then its verdict is SIGNOFF OPEN and every open item is listed in signoff/pendin
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | One supply for analog and logic |
-| iref | input | about 0.3 V | 10 uA into an nMOS diode, from the column reference |
+| iref | input | 0.19 to 0.31 V | 10 uA into an nMOS diode, from the column reference |
 | pd | input | CMOS | 1 sleeps the macro |
 | xp, xn | input | vxcm ± 100 mV | X, ±200 mV differential, pMOS gates only |
 | yp, yn | input | vycm ± 100 mV | Y, ±200 mV differential, nMOS gates only |
-| vxcm | output | about 0.7 V at typical | X common mode to centre the X driver on; a replica of the adders' V-to-I devices |
-| vycm | output | about 0.56 V at typical | Y common mode to centre the Y driver on; a replica of the adders' followers |
-| vop, von | output | about 0.68 V | Differential product into 200 fF a side |
+| vxcm | output | 0.52 to 0.85 V (0.68 V at tt) | X common mode to centre the X driver on; a replica of the adders' V-to-I devices |
+| vycm | output | 0.55 to 0.60 V | Y common mode to centre the Y driver on; a replica of the adders' followers |
+| vop, von | output | 0.53 to 0.66 V common mode | Differential product into 200 fF a side |
 | clk, rst_n, burst | input (logic) | CMOS | 100 MHz lane clock, reset, burst request, launched on the rising clock edge |
 | ready | output (logic) | CMOS | High once the product has settled after wake-up |
 

@@ -40,6 +40,7 @@ prints six significant digits, which resolves the output to about 1 uV.
 | `settle FILE --edge T [--final V] [--band 0.01] [--name wake_ns]` | wake_ns | From the edge to the entry into the band of 1% of \|final\| after the last excursion |
 | `bw FILE` | bw_mhz | -3 dB from the lowest-frequency magnitude, in log f |
 | `feedthrough SWEEP FULLSCALE [--samples N]` | ft_pct, ft_mean_pct, ft_sigma_pct, ft_max_pct, samples, offset_mv, offset_pct | Per sample 100 max \|vout(x) - vout(0)\| / \|fs - v00\|; ft_pct is the mean plus 3 sigma over samples |
+| `worst FILE --min NAME=COL[,COL] --max NAME=COL[,COL]` | as named | Lowest or highest of the named columns over every row of a table whose first line names its columns |
 
 The loop gain follows the convention closed loop = 1 / (1 + T), so a negative-feedback loop has T positive and
 real at low frequency. A T with a negative real part at the lowest frequency is reported as positive feedback and
