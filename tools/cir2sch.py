@@ -13,6 +13,7 @@ SYMBOLS = {
     "sg13_lv_pmos": ("sg13g2_pr/sg13_lv_pmos.sym", ["D", "G", "S", "B"],
                      {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}),
     "rppd": ("sg13g2_pr/rppd.sym", ["P", "M", "BODY"], {"P": (0, -30), "M": (0, 30)}),
+    "rhigh": ("sg13g2_pr/rhigh.sym", ["P", "M", "BODY"], {"P": (0, -30), "M": (0, 30)}),
     "cap_cmim": ("sg13g2_pr/cap_cmim.sym", ["C0", "C1"], {"C0": (0, -30), "C1": (0, 30)}),
 }
 PIN_SYMBOL = {"in": "ipin.sym", "out": "opin.sym", "io": "iopin.sym"}
@@ -62,8 +63,8 @@ def device_attributes(name, model, nets, params):
         keys = ["l", "w", "ng", "m"]
         text = " ".join(f"{k}={params.get(k, '1')}" for k in keys)
         return f"name={name} {text} model={model} spiceprefix=X"
-    if model == "rppd":
-        return (f"name={name} w={params['w']} l={params['l']} model=rppd body={nets[2]} "
+    if model in ("rppd", "rhigh"):
+        return (f"name={name} w={params['w']} l={params['l']} model={model} body={nets[2]} "
                 f"spiceprefix=X b={params.get('b', '0')} m={params.get('m', '1')}")
     return f"name={name} model=cap_cmim w={params['w']} l={params['l']} m={params.get('m', '1')} spiceprefix=X"
 

@@ -40,7 +40,7 @@ C {lab_pin.sym} -700 -170 0 0 {name=l14 lab=rn3}
 C {sg13g2_pr/rppd.sym} -700 -100 0 0 {name=R8 w=1u l=31.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -700 -130 0 0 {name=l15 lab=rn3}
 C {lab_pin.sym} -700 -70 0 0 {name=l16 lab=vss}
-T {Sinks: about 17 uA each in weak inversion (W/L 20) so they
+T {Sinks: about 18 uA each in weak inversion (W/L 20) so they
 stay in saturation down to 0.10 V. 80 um2 each gives
 0.6 mV sigma of pair dVt, about 4.5 mV at the load nodes.
 L = 2 um keeps the gate line near 1 pF, which the CMFB
@@ -100,7 +100,7 @@ C {lab_pin.sym} 320 -400 0 1 {name=l45 lab=tpb}
 C {lab_pin.sym} 280 -370 0 0 {name=l46 lab=vcmr}
 C {lab_pin.sym} 320 -340 0 1 {name=l47 lab=vsink}
 C {lab_pin.sym} 320 -370 0 1 {name=l48 lab=tpb}
-T {Mirror: W/L of a sink finger at 4 uA, so vmir sits near the
+T {Mirror: W/L of a sink finger at 4.5 uA, so vmir sits near the
 sink gate voltage. 11 um2 each keeps the common-mode offset
 near 4 mV sigma; L = 1.5 um keeps its pole near 200 MHz.} -80 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=M9 l=1.5u w=7.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -121,9 +121,9 @@ C {lab_pin.sym} 420 -180 0 1 {name=l57 lab=vsink}
 C {lab_pin.sym} 380 -150 0 0 {name=l58 lab=pd}
 C {lab_pin.sym} 420 -120 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 420 -150 0 1 {name=l60 lab=vss}
-T {Followers: 12 uA each from three units, well on the source (gain 0.98).
+T {Followers: 14 uA each from three units, well on the source (gain 0.986).
 40u/0.3u runs in weak inversion so Vsg stays under 0.46 V at ss_cold,
-and gm of 0.23 mS puts the pole at the 200 fF pin near 140 MHz.} 580 -760 0 0 0.2 0.2 {}
+and gm of 0.32 mS puts the pole at the 200 fF pin near 230 MHz (tt).} 580 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -500 0 0 {name=M12 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -530 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 580 -500 0 0 {name=l62 lab=vbp}

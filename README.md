@@ -28,17 +28,17 @@ and ff_hot (1.32 V, 85 C). No block is laid out yet. The table by corner is in d
 
 | Figure | Limit | Worst on the schematic | Corner | Status |
 |---|---|---|---|---|
-| Full-scale output | at least 100 mV | 122.5 mV | ff_hot | met |
+| Full-scale output | at least 100 mV | 124.6 mV | ff_hot | met |
 | Nonlinearity | at most 3 %FS (stretch 2) | 2.60 %FS | ss_cold | met (stretch missed) |
-| Highest load node | at most 0.35 V | 0.302 V | ss_hot | met |
-| THD, X 1 MHz 400 mVpp, Y 150 mV | at most -28 dBc | -36.1 dBc | ss_cold | met |
-| Bandwidth into 200 fF | at least 40 MHz, extracted | 48.9 MHz | ss_hot | schematic only; no layout yet |
-| Wake-up to 1% | at most 200 ns | 132 ns | ss_cold | met |
+| Highest load node | at most 0.35 V | 0.304 V | ss_hot | met |
+| THD, X 1 MHz 400 mVpp, Y 150 mV | at most -28 dBc | -36.3 dBc | ss_cold | met |
+| Bandwidth into 200 fF | at least 40 MHz, extracted | 50.2 MHz | ss_hot | schematic only; no layout yet |
+| Wake-up to 1% | at most 200 ns | 130 ns | ss_cold | met |
 | Power-down current | at most 0.5 uA at ff_hot | 0.191 uA | ff_hot | met for the analog part; controller not counted yet |
 | Active power | at most 200 uW at tt | 165 uW | tt | met |
-| X feedthrough, mean + 3 sigma of 30 samples | at most 4 %FS | 2.61 %FS | tt | met |
-| Ten-burst product against the bilinear fit | at most 3 %FS | 1.47 %FS | ss_cold | met (1.12 %FS at tt) |
-| FVF loop phase margin | at least 45 deg | 53.1 deg | ff_cold | met |
+| X feedthrough, mean + 3 sigma of 30 samples | at most 4 %FS | 2.66 %FS | tt | met |
+| Ten-burst product against the bilinear fit | at most 3 %FS | 1.46 %FS | ss_cold | met (1.10 %FS at tt) |
+| FVF loop phase margin | at least 45 deg | 51.5 deg | ff_cold | met |
 | CMFB loop phase margin | at least 45 deg | 74.0 deg | ff_hot | met |
 | Model agreement, output noise | at most 3 %, 1 mV rms | | | model not built yet |
 | Logic bench, reset test, slack, routing | | | | not built yet |
