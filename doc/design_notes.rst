@@ -32,6 +32,9 @@ interleavable segments, two 80 um2 weak-inversion sinks of 18 uA under a CMFB ma
 on its own 4.5 uA tail, and two 40/0.3 um pMOS followers in their own wells at 14 uA each. The pMOS sources are
 units of 4/0.5 um on vbp, 4.6 uA each.
 
+Matched devices are separate instances, never m copies. Junction areas and perimeters come from the kit's
+MOS subcircuit, which computes as, ad, ps and pd from w and ng when the schematic leaves them at zero.
+
 The adder gain (Y to gate) is 0.86 to 0.88 and the follower gain 0.984 to 0.986 over the corners (transfer).
 
 Device characterisation
