@@ -1,4 +1,6 @@
 * Estimated wire loads of the schematic, one line a net; drop each line once its block is extracted.
+* Basis: about 0.2 fF/um of Metal2 with its coupling. The load nodes run about 100 um from the quad to the load
+* block; VS, vbp and vbn are 50 to 75 um busses; the gates and FVF nodes are 25 to 40 um runs inside the adders.
 cw_outp xdut.outp vss 20f
 cw_outn xdut.outn vss 20f
 cw_vs xdut.xcore.vs vss 10f

@@ -263,6 +263,11 @@ carries on top of the V-to-I current. Setting them equal by width alone failed: 
 starved M6 (nonlinearity 6.8%). We kept the tuned sizes and wrote the simulated currents beside the devices; the
 next cut builds every mirror from one finger geometry.
 
+**Tail short of margin at ss_hot.** After the changes above the tail had 47 mV of Vds - Vdsat at ss_hot (transfer).
+Fix: the Y replica's resistor from 288 to 268 um, which moves the quad gates 10 mV lower: 58 mV. The nonlinearity
+rose by about 0.05% and the bandwidth at tt fell from 65 to 54 MHz in the same step (ac bench), because the lowest
+gate pushes Mf deeper into triode.
+
 **Active power over the limit.** With the architecture's branch currents the transfer operating point at
 X = Y = +200 mV drew 162 uA from vdd plus the 10 uA reference, 206 uW at tt. Fix: three follower units instead of
 four, smaller FVF and replica currents, and the vcmr branch at half a unit: 165 uW (supply bench).
@@ -277,6 +282,20 @@ through their gate load on vbp.
 **Feedthrough close to the limit.** A first 30-sample run at tt gave 4.17 %FS against 4. Switching mismatch on
 one block at a time put 3.4 %FS in the adders (V-to-I devices 2.1, level shift 1.9, M6 1.4) and 1.8 in the quad.
 Fix: V-to-I devices 4/1.5 um (6 um2) and level-shift returns 6/1.5 um (9 um2): 2.66 %FS.
+
+**CMFB loop read too high by current injection.** The load block's first loop deck injected AC currents into
+the sink gate line and the load nodes without cutting the loop. On the whole circuit at tt it read 87.1 deg
+against 77.7 deg at a true cut, because the paths are not one-way. Fix: both loop benches cut the loop inside the
+leaf (benches/loop_break.py) and use Middlebrook's double injection.
+
+**Accumulators lost between analyses in the benches.** A vector made with ``let`` after an ``op`` belongs to that
+analysis' plot and is gone after the next one, so the first transfer deck printed an empty adder gain. Fix: every
+accumulator is declared before the first analysis, and the worst-case picks moved to ``nqmeas worst``.
+
+**Load nodes high during wake-up (open).** After the power-down edge the quad current arrives before the sink gate
+line settles, and the load nodes rise to about 0.9 V for some tens of ns (load block's wake run with bench current
+sources). The 0.35 V limit holds once settled; the stress on the followers and sinks during that time is not
+checked yet.
 
 **Load gain lower than budgeted.** The sinks' output conductance (10 to 40 uS) shunts RL, so 26 kOhm gave only
 20 kOhm. Fix: 33 kOhm, which gives 22 to 26 kOhm with the sinks.

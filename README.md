@@ -62,6 +62,8 @@ then its verdict is SIGNOFF OPEN and every open item is listed in signoff/pendin
 
 ## Ports
 
+Levels are the schematic's operating points at X = Y = 0 over the five corners.
+
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | One supply for analog and logic |
