@@ -6,6 +6,8 @@
 * awake: pd held low by a kit inverter, as the controller drives it
 vpdb pdb 0 {vdd}
 xpd pd pdb vdd vss sg13g2_inv_1
+vfsb fsb 0 {vdd}
+xfs fs fsb vdd vss sg13g2_inv_1
 
 * X: ac 1 differential, half in antiphase on each side; Y +200 mV
 vxp xpd xcm dc 0 ac 0.5

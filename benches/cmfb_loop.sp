@@ -6,6 +6,7 @@
 .include $ROOT/benches/wires.inc
 .include $ROOT/benches/drivers_dc.inc
 vpd pd 0 0
+vfs fs 0 0
 * the load resistors' inner nodes went singular in the first operating point at ss_hot; a 1 TOhm shunt a node fixes it
 .option rshunt=1e12
 

@@ -7,6 +7,8 @@
 * awake: pd held low by a kit inverter, as the controller drives it
 vpdb pdb 0 {vdd}
 xpd pd pdb vdd vss sg13g2_inv_1
+vfsb fsb 0 {vdd}
+xfs fs fsb vdd vss sg13g2_inv_1
 .option reltol=1e-4
 .control
 set num_threads=1

@@ -24,7 +24,7 @@ ryn ynd yn 1k
 
 * device under test
 .include $ROOT/spice/notch_quad.spice
-xdut vdd vss iref pd xp xn yp yn vop von vxcm vycm notch_quad
+xdut vdd vss iref pd fs xp xn yp yn vop von vxcm vycm notch_quad
 
 * next stage: 200 fF a side
 xclp vop vss cap_cmim w=11.5e-6 l=11.5e-6 m=1

@@ -11,7 +11,8 @@ vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 asl_in [clk rst_n burst] [clk_d rst_n_d burst_d] nq_sleep_in
 asl [clk_d rst_n_d burst_d] [pd_d fs_d ready_d] nq_sleep_dig
 asl_pdb pd_d pdb_d nq_sleep_not
-asl_out [pdb_d fs_d ready_d] [pdb fs ready] nq_sleep_out
+asl_fsb fs_d fsb_d nq_sleep_not
+asl_out [pdb_d fsb_d ready_d] [pdb fsb ready] nq_sleep_out
 .model nq_sleep_in adc_bridge(in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p)
 .model nq_sleep_dig d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/nq_sleep.vvp"] delay=10p)
 .model nq_sleep_not d_inverter(rise_delay=10p fall_delay=10p)
@@ -21,4 +22,6 @@ asl_out [pdb_d fs_d ready_d] [pdb fs ready] nq_sleep_out
 * The inverter has a supply of its own, so the macro's supply current is the vdd source's alone.
 vddl vddl 0 {vdd}
 xpd pd pdb vddl vss sg13g2_inv_1
+xfs fs fsb vddl vss sg13g2_inv_1
 cw_pd pd vss 20f
+cw_fs fs vss 20f

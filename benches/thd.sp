@@ -6,6 +6,8 @@
 * awake: pd held low by a kit inverter, as the controller drives it
 vpdb pdb 0 {vdd}
 xpd pd pdb vdd vss sg13g2_inv_1
+vfsb fsb 0 {vdd}
+xfs fs fsb vdd vss sg13g2_inv_1
 
 * X sine in antiphase, +-100 mV a side around vxcm; Y +150 mV around vycm
 vxp xpd xcm dc 0 sin(0 0.1 1meg 0 0 0)

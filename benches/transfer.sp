@@ -3,6 +3,7 @@
 .include $ROOT/benches/wires.inc
 .include $ROOT/benches/drivers_dc.inc
 vpd pd 0 0
+vfs fs 0 0
 .option reltol=1e-4
 .control
 set num_threads=1

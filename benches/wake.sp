@@ -7,6 +7,10 @@
 * pd through a kit inverter: pdb rises at 100 ns, so pd falls with a CMOS edge
 vpdb pdb 0 pwl(0 0 100n 0 100.05n {vdd})
 xpd pd pdb vdd vss sg13g2_inv_1
+* fs high for the controller's four fast clocks after the edge
+vfsb fsb 0 pwl(0 {vdd} 100n {vdd} 100.05n 0 140n 0 140.05n {vdd})
+xfs fs fsb vdd vss sg13g2_inv_1
+cw_fs fs vss 20f
 cw_pd pd vss 20f
 
 .control

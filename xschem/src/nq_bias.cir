@@ -1,22 +1,38 @@
-* nq_bias: reference mirror, bias lines, input common-mode references, power-down
+* nq_bias: reference mirror, bias lines, load common-mode and input common-mode references, power-down
+* Units: an n-unit is one 2/1 um nMOS finger, a p-unit one 1/0.5 um pMOS finger; every mirror is whole units.
 * Currents are the tt operating point of the schematic at X = Y = 0.
 * io: vdd vss
 * in: iref pd
-* out: vbp vbn vcmr vxcm vycm
-.subckt nq_bias vdd vss iref pd vbp vbn vcmr vxcm vycm
+* out: vbp vbn vbs vcmr vxcm vycm
+.subckt nq_bias vdd vss iref pd vbp vbn vbs vcmr vxcm vycm
 XMip pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; pd inverter
 XMin pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; pd inverter
-XMsw iref pdb vbn vss sg13_lv_nmos w=4u l=0.13u ng=1 ; opens the iref path asleep
-XMref vbn vbn vss vss sg13_lv_nmos w=20u l=2u ng=2 ; iref diode, 10 uA at 0.5 uA/sq, about 0.26 V
+XMsw iref pdb vbc vss sg13_lv_nmos w=2u l=0.5u ng=1 ; iref switch, n side: the pin sits near 0.6 V, so a lone nMOS shuts at ss_cold
+XMswp iref pd vbc vdd sg13_lv_pmos w=8u l=0.3u ng=2 ; iref switch, p side
+XMrc vbc vbc vbn vss sg13_lv_nmos w=16u l=1u ng=8 ; cascode diode, 8 n-units, 10 uA: vbc biases the cascodes so every n mirror sees the reference's Vds
+XMref vbn vbn vss vss sg13_lv_nmos w=16u l=1u ng=8 ; reference diode, 8 n-units, 10 uA: 1.25 uA a unit
 XMoff vbn pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; holds vbn low asleep
-XMn1 vbp vbn vss vss sg13_lv_nmos w=8u l=2u ng=1 ; 4.6 uA into the vbp diode: its Vds is 0.5 V above the diode's
-XMpd vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; vbp diode: one unit, 4.6 uA, Vdsat 0.15 V
+XMoffc vbc pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; holds vbc low asleep
+XMnc vbp vbc vm1 vss sg13_lv_nmos w=8u l=1u ng=4 ; cascode of Mn1: without it the 0.5 V larger Vds gave 30% more current
+XMn1 vm1 vbn vss vss sg13_lv_nmos w=8u l=1u ng=4 ; 4 n-units, 5 uA into the vbp diode
+XMpd vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=4 ; vbp diode, 4 p-units, 5 uA: a p-unit carries 1.25 uA
 XMup vbp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; holds vbp at vdd asleep: every pMOS source off
-XMcr vcmr vbp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; half unit, 2.5 uA into Rcr
-XRcr vcmr vss vss rppd w=0.5e-6 l=176e-6 b=0 m=1 ; vcmr 0.226 V; rppd, so it follows the loads' corner
-XMxr vxcm vxcm vdd vdd sg13_lv_pmos w=0.67u l=1.5u ng=1 ; V-to-I replica at a sixth: X centred on it sets the adder current by the bias at every corner
-XMxs vxcm vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 ; 0.7 uA through the X replica (single finger against the reference's 10 um ones)
-XMyc vycm vbp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ; quarter unit, 1.3 uA into the Y replica
-XMyr vycm vycm gref vss sg13_lv_nmos w=0.87u l=3u ng=1 ; M6 replica at a sixth: Y common mode follows Vgs6 and its body effect
-XRyr gref vss vss rppd w=0.5e-6 l=268e-6 b=0 m=1 ; 0.175 V, so the quad gates sit near 0.23 V at zero input
+XMc1 vgr vbp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2 ; 2 p-units into the edge replica
+XMt vgr vgr vx vss sg13_lv_nmos w=4u l=2u ng=1 ; edge replica, top: 16 times the bottom's W/L holds it at the weak-inversion edge
+XMb vx vgr vss vss sg13_lv_nmos w=2u l=2u ng=1 ; edge replica, bottom: vx tracks the load sinks' Vdsat plus about 55 mV
+XMc2 vcmr vbp vdd vdd sg13_lv_pmos w=3u l=0.5u ng=3 ; 3 p-units through Rh
+XMq1 vbq vbs vss vss sg13_lv_nmos w=2u l=1u ng=1 ; copy of the shift reference current, 1 n-unit of vbs
+XMq2 vbq vbq vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2 ; its p diode, 2 p-units: Mq3 takes half
+XMq3 vcmr vbq vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ; copy into Rh: a rppd-free share of the drop, which rises with vdd and falling Vtn
+XRh vcmr vx vss rppd w=0.5e-6 l=41e-6 b=0 m=1 ; 83 mV over vx: vcmr is the middle of the load window, 0.26 V at tt
+XMvsw rvt pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; shift reference switch
+XRv rvt vbs vss rppd w=0.5e-6 l=1160e-6 b=0 m=1 ; shift reference, (vdd - Vgs)/Rv: the adders' level shift grows with vdd and falling Vtn
+XMvs vbs vbs vss vss sg13_lv_nmos w=2u l=1u ng=1 ; shift reference diode, 1 n-unit
+XMvoff vbs pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; holds vbs low asleep
+XMxr vxcm vxcm vdd vdd sg13_lv_pmos w=4u l=1.5u ng=1 ; V-to-I replica, equal to Mv: X centred on it puts 3.75 uA in each Mv
+XMxsc vxcm vbc vxm vss sg13_lv_nmos w=6u l=1u ng=3 ; cascode of Mxs
+XMxs vxm vbn vss vss sg13_lv_nmos w=6u l=1u ng=3 ; 3 n-units, 3.75 uA: a replica this strong recovers in a few ns on wake
+XMyc vycm vbp vdd vdd sg13_lv_pmos w=3u l=0.5u ng=3 ; 3 p-units, 3.75 uA into the Y replica
+XMyr vycm vycm gref vss sg13_lv_nmos w=5.8u l=2.5u ng=1 ; M6 replica, equal to M6: Y centred on it follows Vgs6 and its body effect
+XRyr gref vss vss rppd w=0.5e-6 l=112e-6 b=0 m=1 ; 0.195 V, so the quad gates sit near 0.19 V at zero input
 .ends
