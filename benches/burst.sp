@@ -6,14 +6,16 @@
 * Schedule, in clocks (edge k rises at 5 ns + k x 10 ns):
 * - grid: the controller wakes the macro at edge 5 and holds it awake over a 5 x 5 grid of X and Y, taken
 *   serpentine, nh clocks a point, the first sampled at edge 5 + nw;
-* - bursts: ten bursts of nhi clocks awake and nlo asleep; X and Y ramp 20 ns after each burst falls.
+* - bursts: ten bursts of nhi clocks awake and nlo asleep, but the last after nlong clocks asleep, long enough for
+*   the input references and every floating node to reach their sleep levels; X and Y ramp 20 ns after each burst
+*   falls.
 * d_cosim serves one analysis only: an op before the transient leaves the controller dead in it, and an op
 * after it warns of a spent Icarus run, which voids the run. So the grid is taken in the transient, not from ops.
 * Keep nw >= WAKE_CYCLES + 1 and nhi >= WAKE_CYCLES + 2.
-.param tclk=10n nw=32 nh=10 nhi=28 nlo=6 tr=4n
+.param tclk=10n nw=32 nh=10 nhi=28 nlo=6 nlong=250 tr=4n
 .param tb0={5n+5*tclk+0.3n} ke0={5+nw} th={nh*tclk} tgc={5n+ke0*tclk+1n}
-.param tgf={5n+(ke0+24*nh+1)*tclk+0.3n} per={(nhi+nlo)*tclk} tq={tgf+20n}
-.param tstop={tgf+10*per+2n}
+.param tgf={5n+(ke0+24*nh+1)*tclk+0.3n} per={(nhi+nlo)*tclk} tq={tgf+20n} dl={(nlong-nlo)*tclk}
+.param tstop={tgf+10*per+dl+2n}
 .csparam vdd_v={vdd} tclk={tclk} ke0={ke0} nh={nh} tgf={tgf} tstop={tstop}
 
 * controller inputs
@@ -28,7 +30,7 @@ vburst burst 0 pwl(0 0 {tb0} 0 {tb0+50p} {vdd} {tgf} {vdd} {tgf+50p} 0
 + {tgf+6*per+nlo*tclk} 0 {tgf+6*per+nlo*tclk+50p} {vdd} {tgf+7*per} {vdd} {tgf+7*per+50p} 0
 + {tgf+7*per+nlo*tclk} 0 {tgf+7*per+nlo*tclk+50p} {vdd} {tgf+8*per} {vdd} {tgf+8*per+50p} 0
 + {tgf+8*per+nlo*tclk} 0 {tgf+8*per+nlo*tclk+50p} {vdd} {tgf+9*per} {vdd} {tgf+9*per+50p} 0
-+ {tgf+9*per+nlo*tclk} 0 {tgf+9*per+nlo*tclk+50p} {vdd} {tgf+10*per} {vdd} {tgf+10*per+50p} 0)
++ {tgf+9*per+dl+nlo*tclk} 0 {tgf+9*per+dl+nlo*tclk+50p} {vdd} {tgf+10*per+dl} {vdd} {tgf+10*per+dl+50p} 0)
 
 * X and Y (V, differential): the grid, then the ten bursts (corners and inner points, both changing
 * from each burst to the next)

@@ -13,10 +13,23 @@ xrefd refd refd vddr vddr sg13_lv_pmos w=8u l=2u ng=1
 xrefm irefm refd vddr vddr sg13_lv_pmos w=8u l=2u ng=1
 viref irefm iref 0
 
-* input drivers centred on the macro's own common-mode references, 1 kOhm each
-* The E sources sense vxcm and vycm without loading them, as the lane's drivers must.
-excm xcm 0 vxcm 0 1
-eycm ycm 0 vycm 0 1
+* lane drivers: a unity-gain follower of kit MOS a reference, sensing vxcm and vycm with 100 fF on each pin
+* The signal sources of each bench sit on top of xcm and ycm, and every input has 1 kOhm. The followers run from
+* the bench supply, so vdd carries the macro's current alone.
+ild vddr nld 20u
+xld nld nld vss vss sg13_lv_nmos w=4u l=1u ng=1
+xcpx vxcm vss cap_cmim w=8.2e-6 l=8.2e-6 m=1
+xtx tx nld vss vss sg13_lv_nmos w=4u l=1u ng=1
+xax mx vxcm tx vss sg13_lv_nmos w=4u l=0.5u ng=1
+xbx xcm xcm tx vss sg13_lv_nmos w=4u l=0.5u ng=1
+xmx mx mx vddr vddr sg13_lv_pmos w=4u l=0.5u ng=1
+xox xcm mx vddr vddr sg13_lv_pmos w=4u l=0.5u ng=1
+xcpy vycm vss cap_cmim w=8.2e-6 l=8.2e-6 m=1
+xty ty nld vss vss sg13_lv_nmos w=4u l=1u ng=1
+xay my vycm ty vss sg13_lv_nmos w=4u l=0.5u ng=1
+xby ycm ycm ty vss sg13_lv_nmos w=4u l=0.5u ng=1
+xmy my my vddr vddr sg13_lv_pmos w=4u l=0.5u ng=1
+xoy ycm my vddr vddr sg13_lv_pmos w=4u l=0.5u ng=1
 rxp xpd xp 1k
 rxn xnd xn 1k
 ryp ypd yp 1k
