@@ -8,7 +8,7 @@
 vpdb pdb 0 pwl(0 0 100n 0 100.05n {vdd})
 xpd pd pdb vdd vss sg13g2_inv_1
 * fs high for the controller's six fast clocks after the edge
-vfsb fsb 0 pwl(0 {vdd} 100n {vdd} 100.05n 0 180n 0 180.05n {vdd})
+vfsb fsb 0 pwl(0 {vdd} 100n {vdd} 100.05n 0 160n 0 160.05n {vdd})
 xfs fs fsb vdd vss sg13g2_inv_1
 cw_fs fs vss 20f
 cw_pd pd vss 20f
