@@ -46,5 +46,7 @@ alter vyn dc = 0
 op
 let v00 = v(vop) - v(von)
 echo "$&vfs $&v00" > ft_fs.dat
+let fs_mv = 1000*vfs
+echo "ft_fs_mv = $&fs_mv"
 .endc
 .end

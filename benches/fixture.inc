@@ -21,9 +21,12 @@ xld nld nld vss vss sg13_lv_nmos w=4u l=1u ng=1
 xcpx vxcm vss cap_cmim w=8.2e-6 l=8.2e-6 m=1
 xtx tx nld vss vss sg13_lv_nmos w=4u l=1u ng=1
 xax mx vxcm tx vss sg13_lv_nmos w=4u l=0.5u ng=1
-xbx xcm xcm tx vss sg13_lv_nmos w=4u l=0.5u ng=1
+xbx xcm0 xcm0 tx vss sg13_lv_nmos w=4u l=0.5u ng=1
 xmx mx mx vddr vddr sg13_lv_pmos w=4u l=0.5u ng=1
-xox xcm mx vddr vddr sg13_lv_pmos w=4u l=0.5u ng=1
+xox xcm0 mx vddr vddr sg13_lv_pmos w=4u l=0.5u ng=1
+* dxcm moves the X common mode off vxcm, for the tolerance runs (make xcm-tolerance)
+.param dxcm=0
+vdxcm xcm xcm0 {dxcm}
 xcpy vycm vss cap_cmim w=8.2e-6 l=8.2e-6 m=1
 xty ty nld vss vss sg13_lv_nmos w=4u l=1u ng=1
 xay my vycm ty vss sg13_lv_nmos w=4u l=0.5u ng=1
