@@ -1,0 +1,152 @@
+"""EXTBlock over rppd bodies by layout/gds_post.py, on small layouts typed out in tests/cases."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "layout" / "gds_post.py"
+EXTBLOCK = (111, 0)
+
+
+def rectangles(case):
+    """The case's rectangles: LAYER DATATYPE x1 y1 x2 y2 in um, a line each, # for comments."""
+    found = []
+    for number, line in enumerate((CASES / f"{case}.txt").read_text().splitlines(), 1):
+        fields = line.split("#")[0].split()
+        if not fields:
+            continue
+        assert len(fields) == 6, f"{case}.txt:{number}: {line}"
+        found.append((int(fields[0]), int(fields[1]), *map(float, fields[2:])))
+    assert found, f"{case}.txt has no rectangle"
+    return found
+
+
+def draw(layout, cell, case):
+    for layer, datatype, *box in rectangles(case):
+        cell.shapes(layout.layer(layer, datatype)).insert(db.DBox(*box))
+
+
+def gds(case, folder):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    draw(layout, layout.create_cell(case), case)
+    path = folder / f"{case}.gds"
+    layout.write(str(path))
+    return path
+
+
+def run(path):
+    done = subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True)
+    return done.returncode, done.stdout + done.stderr
+
+
+def extblock(path, cell_name):
+    """Boxes of the cell's own EXTBlock in um, sorted, with a check that each polygon is a box."""
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell(cell_name)
+    index = layout.find_layer(*EXTBLOCK)
+    if index is None:
+        return []
+    boxes = []
+    for polygon in db.Region(cell.shapes(index)).merged().each():
+        assert polygon.is_box(), polygon
+        b = polygon.bbox().to_dtype(layout.dbu)
+        boxes.append((round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3)))
+    return sorted(boxes)
+
+
+def test_rppd_gains_extblock_over_body_and_heads(tmp_path):
+    path = gds("gds_post_rppd", tmp_path)
+    code, out = run(path)
+    assert code == 0, out
+    assert "gds_post_rppd: EXTBlock over 1 rppd body" in out
+    assert extblock(path, "gds_post_rppd") == [(-0.68, -10.71, 0.68, 10.71)]
+
+
+def test_other_layers_are_kept(tmp_path):
+    path = gds("gds_post_rppd", tmp_path)
+    run(path)
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell("gds_post_rppd")
+    for layer, datatype, *box in rectangles("gds_post_rppd"):
+        region = db.Region(cell.shapes(layout.find_layer(layer, datatype)))
+        assert (db.Region(db.DBox(*box).to_itype(layout.dbu)) - region).is_empty(), (layer, box)
+
+
+def test_close_bodies_share_extblock_far_ones_do_not(tmp_path):
+    path = gds("gds_post_rows", tmp_path)
+    code, out = run(path)
+    assert code == 0, out
+    assert "gds_post_rows: EXTBlock over 3 rppd bodies" in out
+    assert extblock(path, "gds_post_rows") == [(-0.18, -0.18, 2.74, 4.18), (3.14, -0.18, 4.5, 4.18)]
+
+
+def test_second_run_changes_nothing(tmp_path):
+    path = gds("gds_post_rows", tmp_path)
+    run(path)
+    first = path.read_bytes()
+    code, _ = run(path)
+    assert code == 0
+    assert path.read_bytes() == first
+
+
+def test_extblock_goes_in_the_cell_that_holds_the_resistor(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    child = layout.create_cell("gds_post_rppd")
+    draw(layout, child, "gds_post_rppd")
+    parent = layout.create_cell("top")
+    parent.insert(db.CellInstArray(child.cell_index(), db.Trans(db.Point(5000, 0))))
+    path = tmp_path / "top.gds"
+    layout.write(str(path))
+    code, out = run(path)
+    assert code == 0, out
+    assert extblock(path, "gds_post_rppd") == [(-0.68, -10.71, 0.68, 10.71)]
+    assert extblock(path, "top") == []
+
+
+def test_cell_without_rppd_is_left_unchanged(tmp_path):
+    path = gds("gds_post_none", tmp_path)
+    before = path.read_bytes()
+    code, out = run(path)
+    assert code == 0, out
+    assert f"{path}: no rppd body, left unchanged" in out
+    assert path.read_bytes() == before
+
+
+def test_missing_file_fails(tmp_path):
+    code, out = run(tmp_path / "absent.gds")
+    assert code == 1
+    assert "absent.gds: no such file" in out
+
+
+def test_garbled_file_fails():
+    before = (CASES / "gds_post_garbled.dat").read_bytes()
+    code, out = run(CASES / "gds_post_garbled.dat")
+    assert code == 1
+    assert "gds_post_garbled.dat: not a GDS file" in out
+    assert (CASES / "gds_post_garbled.dat").read_bytes() == before
+
+
+def test_truncated_gds_fails(tmp_path):
+    path = gds("gds_post_rppd", tmp_path)
+    data = path.read_bytes()
+    path.write_bytes(data[: len(data) // 2])
+    code, out = run(path)
+    assert code == 1
+    assert "not readable as GDS" in out
+    assert path.read_bytes() == data[: len(data) // 2]
+
+
+@pytest.mark.parametrize("arguments", [[], ["a.gds", "b.gds"]])
+def test_one_file_is_required(arguments):
+    done = subprocess.run([sys.executable, str(SCRIPT), *arguments], capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "usage: gds_post.py FILE.gds" in done.stdout
