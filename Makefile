@@ -12,7 +12,7 @@ include mk/layout.mk
 
 all: netlists rtl
 
-netlists: $(LEAVES:%=build/netlist/%.spice)
+netlists: $(LEAVES:%=build/netlist/%.spice) build/netlist/notch_quad.spice
 
 # Schematics typed out from their device lists; the .sch files are committed.
 schematics: $(patsubst xschem/src/%.cir,xschem/%.sch,$(wildcard xschem/src/*.cir))
@@ -38,10 +38,12 @@ bench-%: all
 burst: all
 	signoff sim $(CONFIG) burst --corner $(CORNER)
 
-signoff: all $(patsubst xschem/src/%.cir,build/sch/%.sch,$(wildcard xschem/src/*.cir))
+# Every configuration in signoff/ (the locked limits file is included by notch_quad.toml, not run alone)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+signoff: all layout rules $(patsubst xschem/src/%.cir,build/sch/%.sch,$(wildcard xschem/src/*.cir))
 	@echo 'Open items (signoff/pending):'
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	status=0; for c in $(SIGNOFF_CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
 ci: test signoff
 
@@ -50,7 +52,7 @@ clean:
 
 # Corner crossings outside sign-off; the table is recorded in doc/crossings.md, misses too.
 CROSSINGS := crossings/notch_quad_crossings.toml
-CROSSING_BENCHES := transfer adder_loop cmfb_loop wake ac
+CROSSING_BENCHES := transfer headroom adder_loop cmfb_loop wake ac
 CROSSING_RUN := build/signoff/notch_quad_crossings.sim
 crossings: all
 	rm -rf $(CROSSING_RUN)

@@ -1,6 +1,5 @@
 * notch-quad ac: small-signal X into the 200 fF loads at Y = +200 mV, X = 0
 .include $ROOT/benches/fixture.inc
-.include $ROOT/benches/wires.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * awake: pd held low by a kit inverter, as the controller drives it

@@ -1,12 +1,11 @@
 * notch-quad adder_loop: FVF loop gain by double injection at each Mf gate, 3 x 3 input points
 * Run by benches/loop_break.py, which cuts each Mf gate from gf (return side) onto gb (forward side) and adds
-* vbrk_gbN gbN gfN and ibrk_gbN 0 gbN inside nq_adders.
-*@break nq_adders gb1 XMf1:2
-*@break nq_adders gb2 XMf2:2
-*@break nq_adders gb3 XMf3:2
-*@break nq_adders gb4 XMf4:2
+* vbrk_gbN gbN gfN and ibrk_gbN 0 gbN, inside nq_adders on the schematic or inside the flat extracted top.
+*@break nq_adders gb1 XMf1:2 || notch_quad gb1 gates@xadd_gf1
+*@break nq_adders gb2 XMf2:2 || notch_quad gb2 gates@xadd_gf2
+*@break nq_adders gb3 XMf3:2 || notch_quad gb3 gates@xadd_gf3
+*@break nq_adders gb4 XMf4:2 || notch_quad gb4 gates@xadd_gf4
 .include $ROOT/benches/fixture.inc
-.include $ROOT/benches/wires.inc
 .include $ROOT/benches/drivers_dc.inc
 vpd pd 0 0
 vfs fs 0 0
@@ -36,15 +35,18 @@ while ix < 3
     foreach a 1 2 3 4
       set tag = p{$n}a{$a}
       * voltage injection
-      alter @v.xdut.xadd.vbrk_gb{$a}[acmag] = 1
+      * the return side is the forward node less the 1 V injected
+      alter @v.xdut.%cut%vbrk_gb{$a}[acmag] = 1
       ac dec 20 10k 20g
-      wrdata {$tag}_v.dat v(xdut.xadd.gb{$a}) v(xdut.xadd.gf{$a})
-      alter @v.xdut.xadd.vbrk_gb{$a}[acmag] = 0
+      let vfw = v(xdut.%cut%gb{$a})
+      let vrt = vfw - 1
+      wrdata {$tag}_v.dat vfw vrt
+      alter @v.xdut.%cut%vbrk_gb{$a}[acmag] = 0
       * current injection
-      alter @i.xdut.xadd.ibrk_gb{$a}[acmag] = 1
+      alter @i.xdut.%cut%ibrk_gb{$a}[acmag] = 1
       ac dec 20 10k 20g
-      wrdata {$tag}_i.dat i(v.xdut.xadd.vbrk_gb{$a})
-      alter @i.xdut.xadd.ibrk_gb{$a}[acmag] = 0
+      wrdata {$tag}_i.dat i(v.xdut.%cut%vbrk_gb{$a})
+      alter @i.xdut.%cut%ibrk_gb{$a}[acmag] = 0
       echo "{$tag} $&xmv $&ymv $a" >> loops.lst
     end
     let iy = iy + 1

@@ -14,7 +14,7 @@ xrefd refd refd vddr vddr sg13_lv_pmos w=8u l=2u ng=1
 xrefm irefm refd vddr vddr sg13_lv_pmos w=8u l=2u ng=1
 viref irefm iref 0
 
-xdut vdd vss iref pd vbp vbn vbs vcmr vxcm vycm nq_bias
+xdut vdd vss iref pd vbp vbn vbs vbq vcmr vxcm vycm nq_bias
 
 * gate load on vbp
 xcbp vdd vbp vdd vdd sg13_lv_pmos w=72u l=0.5u ng=72

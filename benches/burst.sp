@@ -1,6 +1,5 @@
 * notch-quad burst: ten sleep-and-wake bursts through nq_sleep, settled products against a grid
 .include $ROOT/benches/fixture.inc
-.include $ROOT/benches/wires.inc
 .include $ROOT/benches/logic_sleep.inc
 
 * Schedule, in clocks (edge k rises at 5 ns + k x 10 ns):

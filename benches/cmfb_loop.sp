@@ -1,9 +1,9 @@
 * notch-quad cmfb_loop: load common-mode loop gain by double injection at the sink gates, 3 x 3 input points
 * Run by benches/loop_break.py, which cuts the gates of both sinks M1 and M2 from vsink (return side) onto sb
-* (forward side) and adds vbrk_sb sb vsink and ibrk_sb 0 sb inside nq_load.
-*@break nq_load sb XM1:2 XM2:2
+* (forward side) and adds vbrk_sb sb vsink and ibrk_sb 0 sb, inside nq_load on the schematic or inside the flat
+* extracted top.
+*@break nq_load sb XM1:2 XM2:2 || notch_quad sb gates@xload_vsink
 .include $ROOT/benches/fixture.inc
-.include $ROOT/benches/wires.inc
 .include $ROOT/benches/drivers_dc.inc
 vpd pd 0 0
 vfs fs 0 0
@@ -31,15 +31,18 @@ while ix < 3
     let np = 3*ix + iy
     set tag = p$&np
     * voltage injection
-    alter @v.xdut.xload.vbrk_sb[acmag] = 1
+    * the return side is the forward node less the 1 V injected
+    alter @v.xdut.%cut%vbrk_sb[acmag] = 1
     ac dec 20 1k 20g
-    wrdata {$tag}_v.dat v(xdut.xload.sb) v(xdut.xload.vsink)
-    alter @v.xdut.xload.vbrk_sb[acmag] = 0
+    let vfw = v(xdut.%cut%sb)
+    let vrt = vfw - 1
+    wrdata {$tag}_v.dat vfw vrt
+    alter @v.xdut.%cut%vbrk_sb[acmag] = 0
     * current injection
-    alter @i.xdut.xload.ibrk_sb[acmag] = 1
+    alter @i.xdut.%cut%ibrk_sb[acmag] = 1
     ac dec 20 1k 20g
-    wrdata {$tag}_i.dat i(v.xdut.xload.vbrk_sb)
-    alter @i.xdut.xload.ibrk_sb[acmag] = 0
+    wrdata {$tag}_i.dat i(v.xdut.%cut%vbrk_sb)
+    alter @i.xdut.%cut%ibrk_sb[acmag] = 0
     echo "{$tag} $&xmv $&ymv 1" >> loops.lst
     let iy = iy + 1
   end

@@ -1,6 +1,5 @@
 * notch-quad feedthrough: X swept at Y = 0, full scale and offset, load window (one mismatch sample a run)
 .include $ROOT/benches/fixture.inc
-.include $ROOT/benches/wires.inc
 .include $ROOT/benches/drivers_dc.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

@@ -2,18 +2,23 @@
 
     python3 benches/loop_break.py benches/adder_loop.sp
 
-Runs as a command bench: it reads the leaves from $SIGNOFF_NETLIST, cuts each loop named by a line
-`*@break SUBCKT NODE INSTANCE:PIN [INSTANCE:PIN ...]` of the deck (the listed pins leave their net for the new
-node NODE, the forward side), and adds inside the subcircuit
+Runs as a command bench: it reads the cells from $SIGNOFF_NETLIST, cuts each loop named by a line
+`*@break SUBCKT NODE PIN [PIN ...]` of the deck, where a PIN is INSTANCE:PIN or gates@NET (the gate of every MOS on
+NET, which finds the pins in an extracted netlist whose devices are renumbered). The listed pins leave their net for
+the new node NODE, the forward side. A line may give alternatives separated by `||`; the first whose subcircuit is in
+the netlist is cut, so one deck serves the leaves' schematics and the drawn, flattened top. Inside that subcircuit
+the script adds
 
     vbrk_NODE NODE OLD dc 0 ac 0     voltage injection, + on the forward side
     ibrk_NODE 0 NODE dc 0 ac 0       current injection into the forward side
 
-so the circuit is unchanged until the deck raises an acmag. The deck, run after $SIGNOFF_HEADER in $SIGNOFF_DIR,
-writes for each loop TAG a voltage-injection record TAG_v.dat (forward and return voltages) and a current-injection
-record TAG_i.dat (current through vbrk, 1 A injected), and a line `TAG X_MV Y_MV LOOP` in loops.lst. The script
-forms Tv = -v_return / v_forward and Ti = i_return / i_forward, finds the phase margin of each loop, writes the
-worst as OUT.dat (frequency, Tv, Ti) for `nqmeas loop --middlebrook` and prints that command's figures.
+so the circuit is unchanged until the deck raises an acmag. Every %cut% in the deck becomes the instance path from
+the top subcircuit to the cut one (xadd. in the schematic, nothing in the flat extracted top). The deck, run after
+$SIGNOFF_HEADER in $SIGNOFF_DIR, writes for each loop TAG a voltage-injection record TAG_v.dat (forward and return
+voltages) and a current-injection record TAG_i.dat (current through vbrk, 1 A injected), and a line
+`TAG X_MV Y_MV LOOP` in loops.lst. The script forms Tv = -v_return / v_forward and Ti = i_return / i_forward, finds
+the phase margin of each loop, writes the worst as OUT.dat (frequency, Tv, Ti) for `nqmeas loop --middlebrook` and
+prints that command's figures.
 """
 
 import os
@@ -41,60 +46,122 @@ class LoopError(Exception):
 
 
 def parse_breaks(deck):
+    """Each break a list of alternatives (subckt, node, pins); a pin is ("pin", instance, number) or ("gates", net)."""
     breaks = []
     for line in deck.splitlines():
         if not line.startswith("*@break"):
             continue
-        words = line.split()
-        if len(words) < 4:
-            raise LoopError(f"break line needs SUBCKT NODE INSTANCE:PIN: {line!r}")
-        pins = []
-        for word in words[3:]:
-            name, _, pin = word.partition(":")
-            if not name or not pin.isdigit() or int(pin) < 1:
-                raise LoopError(f"not INSTANCE:PIN in {line!r}: {word!r}")
-            pins.append((name.lower(), int(pin)))
-        breaks.append((words[1].lower(), words[2].lower(), pins))
+        alternatives = []
+        for part in line[len("*@break"):].split("||"):
+            words = part.split()
+            if len(words) < 3:
+                raise LoopError(f"break needs SUBCKT NODE PIN: {line!r}")
+            pins = []
+            for word in words[2:]:
+                if word.lower().startswith("gates@"):
+                    net = word[len("gates@"):].lower()
+                    if not net:
+                        raise LoopError(f"no net in {word!r} of {line!r}")
+                    pins.append(("gates", net))
+                    continue
+                name, _, pin = word.partition(":")
+                if not name or not pin.isdigit() or int(pin) < 1:
+                    raise LoopError(f"not INSTANCE:PIN or gates@NET in {line!r}: {word!r}")
+                pins.append(("pin", name.lower(), int(pin)))
+            alternatives.append((words[0].lower(), words[1].lower(), pins))
+        breaks.append(alternatives)
     if not breaks:
         raise LoopError("the deck names no *@break")
     return breaks
 
 
-def cut_netlist(netlist, breaks):
-    lines = netlist.splitlines()
-    for subckt, node, pins in breaks:
-        start = next(
-            (i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", subckt]), None
-        )
-        if start is None:
-            raise LoopError(f"subcircuit {subckt} not in the netlist")
-        end = next((i for i in range(start + 1, len(lines)) if lines[i].lower().startswith(".ends")), None)
-        if end is None:
-            raise LoopError(f"subcircuit {subckt} has no .ends")
-        body = range(start + 1, end)
-        known = {w.lower() for i in body for w in lines[i].split()[1:] if "=" not in w}
-        known |= set(lines[start].lower().split()[2:])
-        if node in known:
-            raise LoopError(f"new node {node} already exists in {subckt}")
-        old = set()
-        for name, pin in pins:
+def subckt_range(lines, subckt):
+    start = next((i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", subckt]), None)
+    if start is None:
+        return None
+    end = next((i for i in range(start + 1, len(lines)) if lines[i].lower().startswith(".ends")), None)
+    if end is None:
+        raise LoopError(f"subcircuit {subckt} has no .ends")
+    return start, end
+
+
+def instance_path(lines, subckt):
+    """Instance names from the top subcircuit down to subckt, joined with dots and ending in one, or ''."""
+    parents, owner = {}, None
+    for line in lines:
+        words = [w for w in line.lower().split() if "=" not in w]
+        if words[:1] == [".subckt"] and len(words) > 1:
+            owner = words[1]
+        elif words[:1] == [".ends"]:
+            owner = None
+        elif owner and len(words) > 1 and words[0].startswith("x"):
+            parents.setdefault(words[-1], (words[0], owner))
+    path, current = [], subckt
+    while current in parents:
+        if len(path) > 16:
+            raise LoopError(f"subcircuit {subckt} nested deeper than 16")
+        name, current = parents[current]
+        path.append(name)
+    return "".join(f"{name}." for name in reversed(path))
+
+
+def cut_one(lines, subckt, node, pins, start, end):
+    body = range(start + 1, end)
+    known = {w.lower() for i in body for w in lines[i].split()[1:] if "=" not in w}
+    known |= set(lines[start].lower().split()[2:])
+    if node in known:
+        raise LoopError(f"new node {node} already exists in {subckt}")
+    old = set()
+    for pin in pins:
+        if pin[0] == "gates":
+            net = pin[1]
+            hit = [i for i in body if lines[i].split() and lines[i][0] in "xX"
+                   and any(w.lower().startswith("sg13_") and w.lower().endswith("mos") for w in lines[i].split())
+                   and len(lines[i].split()) > 2 and lines[i].split()[2].lower() == net]
+            if not hit:
+                raise LoopError(f"no MOS gate on net {net} in {subckt}")
+            targets = [(i, 2) for i in hit]
+        else:
+            _, name, number = pin
             hit = [i for i in body if lines[i].split() and lines[i].split()[0].lower() == name]
             if len(hit) != 1:
                 raise LoopError(f"instance {name} found {len(hit)} times in {subckt}")
-            index = hit[0]
+            targets = [(hit[0], number)]
+        for index, number in targets:
             if index + 1 < len(lines) and lines[index + 1].startswith("+"):
-                raise LoopError(f"instance {name} is continued on a + line, which the cut does not handle")
+                raise LoopError(f"line {index + 1} is continued on a + line, which the cut does not handle")
             words = lines[index].split()
-            if pin >= len(words) or "=" in words[pin]:
-                raise LoopError(f"instance {name} has no pin {pin}")
-            old.add(words[pin].lower())
-            words[pin] = node
+            if number >= len(words) or "=" in words[number]:
+                raise LoopError(f"instance {words[0]} has no pin {number}")
+            old.add(words[number].lower())
+            words[number] = node
             lines[index] = " ".join(words)
-        if len(old) != 1:
-            raise LoopError(f"pins of break {node} sit on different nets: {sorted(old)}")
-        net = old.pop()
-        lines[end:end] = [f"vbrk_{node} {node} {net} dc 0 ac 0", f"ibrk_{node} 0 {node} dc 0 ac 0"]
-    return "\n".join(lines) + "\n"
+    if len(old) != 1:
+        raise LoopError(f"pins of break {node} sit on different nets: {sorted(old)}")
+    net = old.pop()
+    lines[end:end] = [f"vbrk_{node} {node} {net} dc 0 ac 0", f"ibrk_{node} 0 {node} dc 0 ac 0"]
+
+
+def cut_netlist(netlist, breaks, context=""):
+    """The cut netlist and the instance path to the cut subcircuit (the same for every break).
+
+    context is further text (the deck with its includes) in which the subcircuits above the cut one may be defined.
+    """
+    lines = netlist.splitlines()
+    paths = set()
+    for alternatives in breaks:
+        for subckt, node, pins in alternatives:
+            found = subckt_range(lines, subckt)
+            if found is not None:
+                cut_one(lines, subckt, node, pins, *found)
+                paths.add(instance_path(lines + context.splitlines(), subckt))
+                break
+        else:
+            names = " or ".join(a[0] for a in alternatives)
+            raise LoopError(f"subcircuit {names} not in the netlist")
+    if len(paths) != 1:
+        raise LoopError(f"breaks sit in subcircuits at different paths: {sorted(paths)}")
+    return "\n".join(lines) + "\n", paths.pop()
 
 
 def inline_includes(text, root, depth=0):
@@ -111,6 +178,26 @@ def inline_includes(text, root, depth=0):
             out.append(inline_includes(path.read_text(), root, depth + 1).rstrip("\n"))
         else:
             out.append(line.replace("$ROOT", str(root)))
+    return "\n".join(out) + "\n"
+
+
+def drop_defined(body, netlist):
+    """The deck without its own copies of subcircuits that the netlist defines, as signoff does for plain decks."""
+    defined = {line.lower().split()[1] for line in netlist.splitlines() if line.lower().startswith(".subckt ")}
+    out, skipping = [], False
+    for line in body.splitlines():
+        words = line.lower().split()
+        if words[:1] == [".subckt"] and len(words) > 1 and words[1] in defined:
+            skipping = True
+            out.append(f"* {words[1]} comes from the netlist")
+            continue
+        if skipping:
+            if words[:1] == [".ends"]:
+                skipping = False
+            continue
+        out.append(line)
+    if skipping:
+        raise LoopError("a subcircuit of the deck has no .ends")
     return "\n".join(out) + "\n"
 
 
@@ -192,12 +279,14 @@ def run(deck_path, out_name):
     header = Path(env["SIGNOFF_HEADER"]).read_text()
     deck = Path(deck_path).read_text()
 
-    cut = cut_netlist(Path(env["SIGNOFF_NETLIST"]).read_text(), parse_breaks(deck))
+    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+    body = drop_defined(inline_includes(deck, ROOT), netlist)
+    cut, path = cut_netlist(netlist, parse_breaks(deck), body)
     (folder / "cells_cut.spice").write_text(cut)
+    body = body.replace("%cut%", path)
     (folder / ".spiceinit").write_text(spiceinit(header))
     for stale in list(folder.glob("*_v.dat")) + list(folder.glob("*_i.dat")) + [folder / "loops.lst"]:
         stale.unlink(missing_ok=True)
-    body = inline_includes(deck, ROOT)
     title = body.splitlines()[0] if body.startswith("*") else "* loop gain"
     text = f"{title}\n{header}\n.include cells_cut.spice\n{body}"
     (folder / "run.sp").write_text(text)

@@ -1,6 +1,5 @@
 * notch-quad supply: active power at X = Y = 0 and at full scale, power-down current, clock running
 .include $ROOT/benches/fixture.inc
-.include $ROOT/benches/wires.inc
 .include $ROOT/benches/logic_sleep.inc
 
 * schedule: burst rises at edge 5, inputs step to X = Y = +200 mV at edge 50, burst falls at edge 95,

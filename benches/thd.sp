@@ -1,6 +1,5 @@
 * notch-quad thd: X 1 MHz 400 mVpp differential, Y +150 mV DC, harmonics of vop - von
 .include $ROOT/benches/fixture.inc
-.include $ROOT/benches/wires.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * awake: pd held low by a kit inverter, as the controller drives it

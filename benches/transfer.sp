@@ -1,6 +1,5 @@
-* notch-quad transfer: 9 x 9 DC grid of X and Y, load window and headroom
+* notch-quad transfer: 9 x 9 DC grid of X and Y and the load window
 .include $ROOT/benches/fixture.inc
-.include $ROOT/benches/wires.inc
 .include $ROOT/benches/drivers_dc.inc
 vpd pd 0 0
 vfs fs 0 0
@@ -10,7 +9,7 @@ set num_threads=1
 let g_hi = 0
 let adder_gain = 0
 let follower_gain = 0
-echo "x y vloadp vloadn tail_a tail_b quad1 quad2 quad3 quad4 vtoi1 vtoi2 vtoi3 vtoi4 m6_1 m6_2 m6_3 m6_4 shift1 shift2 shift3 shift4 sink_p sink_n foll_p foll_n" > margins.dat
+echo "x y vloadp vloadn" > loads.dat
 
 * grid, X outer
 let ix = 0
@@ -31,32 +30,10 @@ while ix < 9
     let vo = v(vop) - v(von)
     echo "$&vxv $&vyv $&vo" >> grid.dat
 
-    * load nodes and Vds - Vdsat of every stack
+    * load nodes
     let vlp = v(xdut.outp)
     let vln = v(xdut.outn)
-    let tail_a = abs(@n.xdut.xcore.xmta.nsg13_lv_pmos[vds]) - @n.xdut.xcore.xmta.nsg13_lv_pmos[vdss]
-    let tail_b = abs(@n.xdut.xcore.xmtb.nsg13_lv_pmos[vds]) - @n.xdut.xcore.xmtb.nsg13_lv_pmos[vdss]
-    let quad1 = abs(@n.xdut.xcore.xm1.nsg13_lv_pmos[vds]) - @n.xdut.xcore.xm1.nsg13_lv_pmos[vdss]
-    let quad2 = abs(@n.xdut.xcore.xm2.nsg13_lv_pmos[vds]) - @n.xdut.xcore.xm2.nsg13_lv_pmos[vdss]
-    let quad3 = abs(@n.xdut.xcore.xm3.nsg13_lv_pmos[vds]) - @n.xdut.xcore.xm3.nsg13_lv_pmos[vdss]
-    let quad4 = abs(@n.xdut.xcore.xm4.nsg13_lv_pmos[vds]) - @n.xdut.xcore.xm4.nsg13_lv_pmos[vdss]
-    let vtoi1 = abs(@n.xdut.xadd.xmv1.nsg13_lv_pmos[vds]) - @n.xdut.xadd.xmv1.nsg13_lv_pmos[vdss]
-    let vtoi2 = abs(@n.xdut.xadd.xmv2.nsg13_lv_pmos[vds]) - @n.xdut.xadd.xmv2.nsg13_lv_pmos[vdss]
-    let vtoi3 = abs(@n.xdut.xadd.xmv3.nsg13_lv_pmos[vds]) - @n.xdut.xadd.xmv3.nsg13_lv_pmos[vdss]
-    let vtoi4 = abs(@n.xdut.xadd.xmv4.nsg13_lv_pmos[vds]) - @n.xdut.xadd.xmv4.nsg13_lv_pmos[vdss]
-    let m6_1 = abs(@n.xdut.xadd.xm61.nsg13_lv_nmos[vds]) - @n.xdut.xadd.xm61.nsg13_lv_nmos[vdss]
-    let m6_2 = abs(@n.xdut.xadd.xm62.nsg13_lv_nmos[vds]) - @n.xdut.xadd.xm62.nsg13_lv_nmos[vdss]
-    let m6_3 = abs(@n.xdut.xadd.xm63.nsg13_lv_nmos[vds]) - @n.xdut.xadd.xm63.nsg13_lv_nmos[vdss]
-    let m6_4 = abs(@n.xdut.xadd.xm64.nsg13_lv_nmos[vds]) - @n.xdut.xadd.xm64.nsg13_lv_nmos[vdss]
-    let shift1 = abs(@n.xdut.xadd.xms1.nsg13_lv_nmos[vds]) - @n.xdut.xadd.xms1.nsg13_lv_nmos[vdss]
-    let shift2 = abs(@n.xdut.xadd.xms2.nsg13_lv_nmos[vds]) - @n.xdut.xadd.xms2.nsg13_lv_nmos[vdss]
-    let shift3 = abs(@n.xdut.xadd.xms3.nsg13_lv_nmos[vds]) - @n.xdut.xadd.xms3.nsg13_lv_nmos[vdss]
-    let shift4 = abs(@n.xdut.xadd.xms4.nsg13_lv_nmos[vds]) - @n.xdut.xadd.xms4.nsg13_lv_nmos[vdss]
-    let sink_p = abs(@n.xdut.xload.xm1.nsg13_lv_nmos[vds]) - @n.xdut.xload.xm1.nsg13_lv_nmos[vdss]
-    let sink_n = abs(@n.xdut.xload.xm2.nsg13_lv_nmos[vds]) - @n.xdut.xload.xm2.nsg13_lv_nmos[vdss]
-    let foll_p = abs(@n.xdut.xload.xm20.nsg13_lv_pmos[vds]) - @n.xdut.xload.xm20.nsg13_lv_pmos[vdss]
-    let foll_n = abs(@n.xdut.xload.xm21.nsg13_lv_pmos[vds]) - @n.xdut.xload.xm21.nsg13_lv_pmos[vdss]
-    echo "$&vxv $&vyv $&vlp $&vln $&tail_a $&tail_b $&quad1 $&quad2 $&quad3 $&quad4 $&vtoi1 $&vtoi2 $&vtoi3 $&vtoi4 $&m6_1 $&m6_2 $&m6_3 $&m6_4 $&shift1 $&shift2 $&shift3 $&shift4 $&sink_p $&sink_n $&foll_p $&foll_n" >> margins.dat
+    echo "$&vxv $&vyv $&vlp $&vln" >> loads.dat
     let iy = iy + 1
   end
   let ix = ix + 1

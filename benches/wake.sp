@@ -1,6 +1,5 @@
 * notch-quad wake: pd falls at 100 ns from the settled sleep state, X = Y = +200 mV
 .include $ROOT/benches/fixture.inc
-.include $ROOT/benches/wires.inc
 .include $ROOT/benches/drivers_dc.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -20,11 +19,11 @@ alter vxp dc = 0.1
 alter vxn dc = -0.1
 alter vyp dc = 0.1
 alter vyn dc = -0.1
-save vop von pd vdd vxcm vycm xcm ycm xdut.vbp xdut.vbn xdut.vcmr xdut.xload.vsink xdut.xadd.f1 xdut.xadd.f3 xdut.g1 xdut.g3 xdut.outp xdut.outn
+save vop von pd vdd vxcm vycm xcm ycm xdut.vbp xdut.vbn xdut.vcmr xdut.g1 xdut.g3 xdut.outp xdut.outn
 tran 0.1n 1.1u 0 1n
 let vd = v(vop) - v(von)
 wrdata wake.dat vd
-wrdata wake_lines.dat v(pd) v(xdut.vbp) v(xdut.vbn) v(xdut.vcmr) v(xdut.xload.vsink) v(xdut.xadd.f1) v(xdut.xadd.f3) v(xdut.g1) v(xdut.g3) v(xdut.outp) v(xdut.outn) v(vxcm) v(vycm)
+wrdata wake_lines.dat v(pd) v(xdut.vbp) v(xdut.vbn) v(xdut.vcmr) v(xdut.g1) v(xdut.g3) v(xdut.outp) v(xdut.outn) v(vxcm) v(vycm)
 let vmid = v(vdd)[0]/2
 meas tran pd_fall when v(pd) = $&vmid fall=1
 let pd_fall_ns = pd_fall*1e9

@@ -6,14 +6,16 @@
 #
 #   A   D  M6  D            nMOS, vss tap ring around bands A and B, a tap bar between them
 #   B   Mf  Ms  Mt / Mb Ma  nMOS
-#   C   Mk Mj / Mo Mm       pMOS in the vdd well
+#   C   Mk Mj / Mr Mo Mm    pMOS in the vdd well
 #   D   D  Mv  D            pMOS in the vda well
-#   E   Rl: ten 30.2 um rppd segments in series, Cl and Cf over it, vss tap ring
+#   E   Rl: twelve 28.75 um rppd segments in series, Cl and Cf over it, vss tap ring
 #
-# The west block holds the shared parts: Msw in the vdd well, the pd and fs inverters, Mbs. Every matched device
-# (Mv, M6, Ma/Mb, Mm/Mo) has the same orientation, neighbours and wiring in all four columns; Mv and M6 sit between
-# two dummies of their own size, so the four rows end in dummies. Metal2 is the device strips, Metal3 the tracks
-# along the bands, Metal4 the lines along a column, Metal5 and TopMetal1 the MIM plates.
+# The west block holds the shared parts: Msw in the vdd well, the pd and fs inverters, Mbs, and the vbq line from
+# band B down to band C. Every matched device (Mv, M6, Ma/Mb, Mm/Mo) has the same orientation, neighbours and
+# wiring in all four columns; Mv and M6 sit between two dummies of their own size, so the four rows end in dummies.
+# The Rl arrays of neighbouring columns are 0.72 um apart: Magic's output merges their SalBlock across the gap.
+# Metal2 is the device strips, Metal3 the tracks along the bands, Metal4 the lines along a column, Metal5 and
+# TopMetal1 the MIM plates.
 #
 # Ports, rectangles that touch the bounding box, in um at the sizes below (the script prints them; the cell is
 # 57.225 x 72.22 um, from (0, 0) to (57.225, 72.22)):
@@ -30,6 +32,7 @@
 #   vbp   west   m3   x   0.000 ..  0.600   y  46.930 .. 47.230
 #   vbn   west   m3   x   0.000 ..  0.600   y  55.090 .. 55.390
 #   vbs   west   m3   x   0.000 ..  0.600   y  57.530 .. 57.830
+#   vbq   west   m3   x   0.000 ..  0.600   y  58.130 .. 58.430
 #   pd    west   m3   x   0.000 ..  0.600   y  52.090 .. 52.390
 #   fs    west   m3   x   0.000 ..  0.600   y  49.400 .. 49.700
 # The g ports are one column pitch apart, each at the same place in its column; the top joins them to the core.
@@ -42,17 +45,18 @@ set out build/layout
 set dev(v)  {sg13_lv_pmos 4    1.5  1}   ;# Mv, V-to-I
 set dev(6)  {sg13_lv_nmos 5.8  2.5  1}   ;# M6, follower
 set dev(f)  {sg13_lv_nmos 7    0.5  2}   ;# Mf, FVF sink
-set dev(a)  {sg13_lv_nmos 2    1    2}   ;# Ma, buffer pair
+set dev(a)  {sg13_lv_nmos 2    1    1}   ;# Ma, buffer pair
 set dev(b)  {sg13_lv_nmos 2    1    1}   ;# Mb, buffer pair
-set dev(t)  {sg13_lv_nmos 2    1    3}   ;# Mt, buffer tail
+set dev(t)  {sg13_lv_nmos 2    1    1}   ;# Mt, buffer tail
 set dev(s)  {sg13_lv_nmos 2    1    2}   ;# Ms, level-shift sink
 set dev(m)  {sg13_lv_pmos 2    1    1}   ;# Mm, Mo, buffer mirror
 set dev(k)  {sg13_lv_pmos 1    0.5  4}   ;# Mk, wake boost
+set dev(r)  {sg13_lv_pmos 1    0.5  4}   ;# Mr, shift source
 set dev(j)  {sg13_lv_pmos 1    0.13 1}   ;# Mj, wake boost switch; Mpi, Mfp
 set dev(w)  {sg13_lv_pmos 5    0.13 4}   ;# Msw, sleep switch
 set dev(n)  {sg13_lv_nmos 0.5  0.13 1}   ;# Mni, Mfn
 set dev(d)  {sg13_lv_nmos 4    0.13 1}   ;# Mbs
-set r_w 0.5 ; set r_l 30.2 ; set r_n 10   ;# Rl: r_n segments of r_w x r_l in series (302 um)
+set r_w 0.5 ; set r_l 28.75 ; set r_n 12  ;# Rl: r_n segments of r_w x r_l in series (345 um)
 set cl_w 7 ; set cf_w 8                   ;# Cl, Cf
 
 # Placement
@@ -61,7 +65,7 @@ set gap 0.42      ;# diffusion gap between devices in a row
 set t_ring 0.7    ;# devices to their ring's centre line
 set p_gap 0.6     ;# p+ tap diffusion to a well
 set w_gap 2.2     ;# vdd well to vda well (NW.b1: 1.8)
-set r_ring 0.6    ;# resistor heads to the tap ring's diffusion
+set r_ring 1.325  ;# resistor heads to the tap ring's diffusion: 0.6 would do; this keeps the cell 72.22 um tall
 set c_gap 0.6     ;# Cf plate to Cl plate
 
 # Routing
@@ -184,12 +188,13 @@ mkdev nq_adders_t  t
 mkdev nq_adders_s  s botc 0
 mkdev nq_adders_m  m
 mkdev nq_adders_k  k topc 0
+mkdev nq_adders_r  r topc 0
 mkdev nq_adders_j  j botc 0
 mkdev nq_adders_w  w botc 0 conn_gates 1
 mkdev nq_adders_n  n botc 0 viagate 0
 mkdev nq_adders_nt n topc 0 viagate 0
 mkdev nq_adders_d  d botc 0
-load nq_adders_r
+load nq_adders_rl
 box values 0 0 0 0
 sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w $r_w l $r_l nx $r_n guard 0 bar 0 doports 0]]
 foreach {cell w} [list nq_adders_cl $cl_w nq_adders_cf $cf_w] {
@@ -218,6 +223,8 @@ set yD2 [expr {$yD + [poly nq_adders_v] + $t_ring}]
 set yC1 [expr {$yD2 + 0.46 + $w_gap + 0.46}]          ;# band C ring
 set ysc [expr {$yC1 + $t_ring + 0.87}]                 ;# Mk strip centre (its poly ends 0.87 um below)
 set yc1 [expr {$ysc + 2.75}]                            ;# Mm, Mo centre
+set yq  [expr {$yc1 - $tp - 0.6}]                       ;# vbq track, between the fsb and vdd tracks
+set yrs [expr {$yq + 0.72}]                             ;# Mr strip centre: its bottom gate pads on vbq
 set yC2 [expr {max($yc1 + [poly nq_adders_m], $ysc + 4.68) + $t_ring}]
 
 set yB1 [expr {$yC2 + 0.46 + $p_gap + 0.15}]          ;# band B ring
@@ -234,12 +241,12 @@ set y_s 0
 set xA6 [expr {$wc / 2}]                               ;# band A: D M6 D
 set pA  [expr {2 * [dh nq_adders_6] + $gap}]
 set xBf 1.5 ; set xBs 4.6 ; set xBt 8.8                ;# band B: Mf Ms Mt, then Mb Ma
-set xBb 6.0 ; set xBa 8.8
-set xCk 5.0 ; set xCj 7.615                             ;# band C: Mk Mj, then Mo Mm
-set xCo 4.6 ; set xCm 7.0
+set xBb 6.0 ; set xBa [expr {$xBb + 2 * [dh nq_adders_b] + $gap}]
+set xCk 5.0 ; set xCj 7.615                             ;# band C: Mk Mj, then Mr Mo Mm
+set xCr 1.3 ; set xCo 4.6 ; set xCm 7.0
 set xDv 5.0                                            ;# band D: D Mv D
 set pD  [expr {2 * [dh nq_adders_v] + $gap}]
-set xR  [expr {0.8 + ($r_n - 1) * $r_p / 2}]          ;# band E: segment 0 at 0.8 um
+set xR  [expr {0.5 + ($r_n - 1) * $r_p / 2}]          ;# band E: segment 0 at 0.5 um
 set xCap 5.2
 # column lines (Metal4)
 set L(g) 2.9 ; set L(gf) 3.6 ; set L(sf) 4.4 ; set L(ba) 7.2 ; set L(f) 8.4 ; set L(bt) 9.8
@@ -251,9 +258,9 @@ foreach {c x y} [list \
     nq_adders_f $xBf [at nq_adders_f $yfs]  nq_adders_s $xBs [at nq_adders_s $yb2]  nq_adders_t $xBt $yb2 \
     nq_adders_b $xBb $yb1  nq_adders_a $xBa $yb1 \
     nq_adders_k $xCk [at nq_adders_k $ysc]  nq_adders_j $xCj [at nq_adders_j [expr {$ysc + 0.31}]] \
-    nq_adders_m $xCo $yc1  nq_adders_m $xCm $yc1 \
+    nq_adders_r $xCr [at nq_adders_r $yrs]  nq_adders_m $xCo $yc1  nq_adders_m $xCm $yc1 \
     nq_adders_v [expr {$xDv - $pD}] $yD  nq_adders_v $xDv $yD  nq_adders_v [expr {$xDv + $pD}] $yD \
-    nq_adders_r $xR $yR  nq_adders_cf $xCap $yCf  nq_adders_cl $xCap $yCl] {
+    nq_adders_rl $xR $yR  nq_adders_cf $xCap $yCf  nq_adders_cl $xCap $yCl] {
     nq::place $c $x $y
 }
 
@@ -288,15 +295,14 @@ foreach k {0 2} {
 tap $c $xBs 1 $yb2 ; h m3 [sx $c $xBs 1] $L(gf) $yb2 ; via 3 $L(gf) $yb2
 set yvbs [gy $c [at $c $yb2] 1]
 foreach j {0 1} { via 2 [fx $c $xBs $j] $yvbs }
-# Mt: sources (0, 2) on bs, drains (1, 3) on bt, gates (bottom) on vbn
+# Mt: source (0) on bs, drain (1) on bt, gate (bottom) on vbn
 set c nq_adders_t
 set ybs [expr {$yb2 - $tp}]
 set yvbn [gy $c $yb2 -1]
-taps $c $xBt 0 $ybs
-taps $c $xBt 1 [expr {$yb2 + $tp}]
-h m3 [sx $c $xBt 1] $L(bt) [expr {$yb2 + $tp}] ; h m3 [sx $c $xBt 3] $L(bt) [expr {$yb2 + $tp}]
-foreach j {0 1 2} { via 2 [fx $c $xBt $j] $yvbn }
-# Mb: strip 1 on bt, strip 0 and gate on sf; Ma: strips 0, 2 on bt, 1 on ba, gates (bottom) on f
+tap $c $xBt 0 $ybs
+tap $c $xBt 1 [expr {$yb2 + $tp}] ; h m3 [sx $c $xBt 1] $L(bt) [expr {$yb2 + $tp}]
+via 2 $xBt $yvbn
+# Mb: strip 1 on bt, strip 0 and gate on sf; Ma, its mirror image: strip 0 on bt, 1 on ba, gate (bottom) on f
 set c nq_adders_b
 set g [gy $c $yb1 1]
 set x [sx $c $xBb 0]
@@ -304,8 +310,8 @@ nq::rect m2 [expr {$x - 0.1}] [expr {$yb1 + [sh $c] - 0.3}] [expr {$xBb - [ph $c
 tap $c $xBb 0 $yb1 ; h m3 $x $L(sf) $yb1 ; via 3 $L(sf) $yb1
 tap $c $xBb 1 [expr {$yb1 - $tp}]
 set c nq_adders_a
-taps $c $xBa 0 [expr {$yb1 - $tp}]
-h m3 [sx nq_adders_b $xBb 1] [sx $c $xBa 2] [expr {$yb1 - $tp}]
+tap $c $xBa 0 [expr {$yb1 - $tp}]
+h m3 [sx nq_adders_b $xBb 1] $L(bt) [expr {$yb1 - $tp}]
 tap $c $xBa 1 [expr {$yb1 + $tp}] ; h m3 [sx $c $xBa 1] $L(ba) [expr {$yb1 + $tp}] ; via 3 $L(ba) [expr {$yb1 + $tp}]
 set g [gbar $c $xBa $yb1 -1 $L(f) $L(f)] ; via 3 $L(f) $g
 foreach y [list [expr {$yb2 + $tp}] [expr {$yb1 - $tp}]] { via 3 $L(bt) $y }
@@ -325,11 +331,21 @@ set yj [at $c $yfb]
 tap $c $xCj 0 $yfb ; h m3 [sx nq_adders_k $xCk 1] [sx $c $xCj 0] $yfb
 tap $c $xCj 1 $yfb ; h m3 [sx $c $xCj 1] $L(f) $yfb ; via 3 $L(f) $yfb
 set yfsb [wpad $c $xCj $yj] ; via 2 $xCj $yfsb
+# Mr: sources (0, 2, 4) on vdd, drains (1, 3) up to the sf track, gates (bottom) on vbq
+set c nq_adders_r
+set yvdd1 [expr {$yc1 - $tp}]
+set ysf [expr {$yc1 + 0.3}]
+taps $c $xCr 0 $yvdd1
+foreach k {1 3} {
+    set x [sx $c $xCr $k]
+    nq::rect m2 [expr {$x - 0.1}] [expr {$yrs + [sh $c] - 0.1}] [expr {$x + 0.1}] [expr {$ysf + 0.15}]
+    via 2 $x $ysf
+}
+gbar $c $xCr [at $c $yrs] -1 $xCr $xCr 1
 # Mo: strip 0 on sf, strip 1 on vdd; Mm: strip 0 on ba (and its gate), strip 1 on vdd; both gates on ba
 set c nq_adders_m
-set yvdd1 [expr {$yc1 - $tp}]
 foreach x [list $xCo $xCm] { tap $c $x 1 $yvdd1 }
-tap $c $xCo 0 [expr {$yc1 + 0.3}] ; h m3 [sx $c $xCo 0] $L(sf) [expr {$yc1 + 0.3}] ; via 3 $L(sf) [expr {$yc1 + 0.3}]
+tap $c $xCo 0 $ysf ; h m3 [sx nq_adders_r $xCr 1] $L(sf) $ysf ; via 3 $L(sf) $ysf
 set g [gy $c $yc1 1]
 set x [sx $c $xCm 0]
 nq::rect m2 [expr {$x - 0.1}] [expr {$yc1 + [sh $c] - 0.3}] [expr {$xCm - [ph $c]}] [expr {$g + 0.145}]
@@ -405,9 +421,9 @@ set ygbs [gy nq_adders_d [at nq_adders_d $ybd] 1]                ;# Mbs gate tra
 set xnf $xin
 set yni [expr {$ygbs + 0.51}] ; set yfn [expr {$yni + 2.75}]     ;# Mni, Mfn strip centres
 set X(vda) $xsw
-foreach {n k} {pdb 0 pd 1 fs 2 fsb 3} { set X($n) [expr {$xin + 0.9 + $k * 0.6}] }
+foreach {n k} {pdb 0 pd 1 fs 2 fsb 3 vbq 4} { set X($n) [expr {$xin + 0.9 + $k * 0.6}] }
 
-set x0 [expr {$X(fsb) + 0.9}] ;# column 1's west edge
+set x0 [expr {$X(fsb) + 0.9}] ;# column 1's west edge, 0.3 um east of the vbq line
 set order {1 4 3 2}           ;# adders from west to east
 for {set i 0} {$i < 4} {incr i} {
     set xc($i) [expr {$x0 + $i * $wc}]
@@ -484,12 +500,17 @@ foreach y [list [expr {$yE1 + 1}] [expr {$yE2 - 1}] [expr {$yB1 + 1}] [expr {$yA
 set last $xc(3)
 h m3 $X(vda) $xer $yvda ; foreach x [list $xcr $xer] { nq::stack $x $yvda 1 3 }
 h m3 $xw1 $xer $yvdd2 ; foreach x [list $xwr $xer] { nq::stack $x $yvdd2 1 3 }
-h m3 [sx nq_adders_m [expr {$xc(0) + $xCo}] 1] $xer $yvdd1 ; nq::stack $xer $yvdd1 1 3
+h m3 [sx nq_adders_r [expr {$xc(0) + $xCr}] 0] $xer $yvdd1 ; nq::stack $xer $yvdd1 1 3
 h m3 $xw1 [fx nq_adders_k [expr {$last + $xCk}] 3] $yvbp
 h m3 [sx nq_adders_j $xin 1] [expr {$last + $xCj}] $yfsb
-h m3 $xw1 [fx nq_adders_t [expr {$last + $xBt}] 2] $yvbn
-h m3 [sx nq_adders_d $xbs 1] [sx nq_adders_t [expr {$last + $xBt}] 2] $ybs
+h m3 $xw1 [fx nq_adders_t [expr {$last + $xBt}] 0] $yvbn
+h m3 [sx nq_adders_d $xbs 1] [sx nq_adders_t [expr {$last + $xBt}] 0] $ybs
 h m3 $xw1 [fx nq_adders_s [expr {$last + $xBs}] 1] $yvbs
+# vbq: from the west edge beside vbs down the X(vbq) line to its track in band C
+set yvbq [expr {$yvbs + 0.6}]
+h m3 $xw1 $X(vbq) $yvbq ; via 3 $X(vbq) $yvbq
+v m4 $X(vbq) $yvbq $yq ; via 3 $X(vbq) $yq
+h m3 $X(vbq) [fx nq_adders_r [expr {$last + $xCr}] 3] $yq
 
 # Inputs: x lines of adders 1, 2 on xp and 3, 4 on xn; y lines of 1, 4 on yp and 2, 3 on yn
 set xmid [expr {$x0 + 2 * $wc}]
@@ -527,7 +548,8 @@ foreach n {xp xn yp yn} { lappend P $n m2 [south $xp_($n)] }
 foreach k {1 2 3 4} {
     lappend P g$k m3 [north [expr {$xc([lsearch $order $k]) + $L(g)}]]
 }
-lappend P vbp m3 [west $yvbp] vbn m3 [west $yvbn] vbs m3 [west $yvbs] pd m3 [west $ypd] fs m3 [west $yfs_g]
+lappend P vbp m3 [west $yvbp] vbn m3 [west $yvbn] vbs m3 [west $yvbs] vbq m3 [west $yvbq] pd m3 [west $ypd] \
+    fs m3 [west $yfs_g]
 h m3 $xw1 $xwr $yvss
 set i 0
 foreach {name layer r} $P {
@@ -538,7 +560,7 @@ foreach {name layer r} $P {
 
 flatten nq_adders
 load nq_adders
-foreach c [concat nq_adders_h nq_adders_c [array names G] nq_adders_r nq_adders_cl nq_adders_cf] {
+foreach c [concat nq_adders_h nq_adders_c [array names G] nq_adders_rl nq_adders_cl nq_adders_cf] {
     cellname delete $c
 }
 

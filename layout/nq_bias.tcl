@@ -6,10 +6,10 @@
 #   p+ tap ring on vss round the n rows:
 #     N1  [ d A B A C A B A C A B A C A B A V Q d ]   n-units: A Mref, B Mn1, C Mxs, V Mvs, Q Mq1, d dummy
 #         channel: Metal3 tracks shared by both rows
-#     N2  [ d R N R X R N R X R N R X R N R d d d ]   cascodes over their units: R Mrc, N Mnc, X Mxsc
+#     N2  [ d R N R X R N R X R N R X R N R d K d ]   cascodes over their units: R Mrc, N Mnc, X Mxsc, K Mqc
 #     misc n row: Myr, Msw, Mt and Mb side by side, Moffc, Moff, Mvoff, Min, their channel below
 #   n-well with its n+ tap ring on vdd:
-#     P   Mxr Mswp [ d Y P H C P Y H P C H P Y Q q Q d ] Mup Mvsw Mip
+#     P   Mxr Mswp [ d Y P H C P Y H P C H P Y Q q Q d ] Mup Mqup Mvsw Mip
 #         p-units: Y Myc, P Mpd, H Mc2, C Mc1, Q Mq2, q Mq3; their channel below
 #   rppd block: Ryr (4 segments), Rv (32), Rh (2), folded and joined in series on Metal2
 #
@@ -20,9 +20,9 @@
 # join tracks and gate bars between rows; Metal5 jogs reach the resistor ends. The script stops when two
 # Metal3, Metal4 or Metal5 lines of different nets come closer than a track pitch.
 #
-# Ports, Metal3 rectangles that touch the bounding box: vbp, vbn, vbs and pd east towards the adders and the
-# core, vcmr north towards the load, iref, vxcm, vycm, vdd and vss west on the macro's outer edge. In um at the
-# sizes below (the script prints them; the cell is 40.00 x 69.06 um, from (-2.00, -2.22) to (38.00, 66.84)):
+# Ports, Metal3 rectangles that touch the bounding box: vbp, vbn, vbs, vbq and pd east towards the adders and
+# the core, vcmr north towards the load, iref, vxcm, vycm, vdd and vss west on the macro's outer edge. In um at
+# the sizes below (the script prints them; the cell is 40.00 x 69.06 um, from (-2.00, -2.22) to (38.00, 66.84)):
 #   vdd   west   x   -2.000 ..   -1.400   y   22.050 ..   22.350
 #   vss   west   x   -2.000 ..   -1.400   y    1.150 ..    1.450
 #   iref  west   x   -2.000 ..   -1.400   y    8.480 ..    8.780
@@ -30,6 +30,7 @@
 #   vbp   east   x   37.400 ..   38.000   y   21.540 ..   21.840
 #   vbn   east   x   37.400 ..   38.000   y    2.170 ..    2.470
 #   vbs   east   x   37.400 ..   38.000   y    8.480 ..    8.780
+#   vbq   east   x   37.400 ..   38.000   y    8.990 ..    9.290
 #   vcmr  north  x   36.770 ..   37.070   y   66.240 ..   66.840
 #   vxcm  west   x   -2.000 ..   -1.400   y    4.720 ..    5.020
 #   vycm  west   x   -2.000 ..   -1.400   y    9.500 ..    9.800
@@ -46,7 +47,7 @@ set p_seq {d Y P H C P Y H P C H P Y Q q Q d}
 set m_devs {Myr {5.8 2.5 1} Msw {2 0.5 1} Mt {4 2 1} Mb {2 2 1} Moffc {0.5 0.13 1} Moff {0.5 0.13 1}
             Mvoff {0.5 0.13 1} Min {0.5 0.13 1}}
 set pw_devs {Mxr {4 1.5 1} Mswp {4 0.3 2}}
-set pe_devs {Mup {1 0.13 1} Mvsw {2 0.13 1} Mip {1 0.13 1}}
+set pe_devs {Mup {1 0.13 1} Mqup {1 0.13 1} Mvsw {2 0.13 1} Mip {1 0.13 1}}
 # Resistors: width, segments and segment length (Rv 1160 um, Ryr 112 um, Rh 41 um)
 set r_w 0.5
 set r_segs {Ryr 4 28 Rv 32 36.25 Rh 2 20.5}
@@ -144,11 +145,13 @@ proc tap {d k net} {
     nq::crect via2 $xs $yt 0.2 0.2
     grow $row:$net $xs
 }
-# Metal2 between strip k of a lower-row device and the same strip of the device above, Via2 on the track
+# Metal2 between strip k of a lower-row device and the same strip of the device above, Via2 on the net's
+# track if it has one
 proc bridge {d1 d2 k net} {
     set xs [sx $d1 $k]
     nq::rect m2 [expr {$xs - 0.1}] [dy $d1] [expr {$xs + 0.1}] [dy $d2]
     set row [lindex $::D($d1) 7]
+    if {![info exists ::L($row:$net)]} return
     nq::crect via2 $xs [ly $row:$net] 0.2 0.2
     grow $row:$net $xs
 }
@@ -206,7 +209,7 @@ set ph [dhalf $pl 1]
 # n rows and their channel (tracks upward from the lower row)
 set yN1 0.0
 set base(N) [expr {$yN1 + $nwf / 2.0 + 0.3}] ; set dir(N) 1
-foreach {net i} {vss 0 vbs 1 vbq 1 vbn 2 vm1 3 vxm 4 vbc 5 vbp 6 vxcm 7} { track N $net $i }
+foreach {net i} {vss 0 vbs 1 vbn 2 vm1 3 vbq 3 vxm 4 vbc 5 vbp 6 vxcm 7} { track N $net $i }
 set yN2 [expr {[ly N:vxcm] + 0.3 + $nwf / 2.0}]
 for {set c 0} {$c < [llength $n_seq]} {incr c} {
     set x [expr {$c * $n_px}]
@@ -219,7 +222,7 @@ set xn_e [expr {([llength $n_seq] - 1) * $n_px}]
 set yg2 [expr {$yN2 + $nwf / 2.0 + 0.22}]
 # Metal2 pads of the gates 0.32 um beyond their line, Metal2 lines 0.2 um beyond a track
 set base(M) [expr {$yg2 + 0.32 + 0.21 + 0.2 + 4 * $tp}] ; set dir(M) -1
-foreach {net i} {vss 0 vycm 1 vbc 1 gref 2 vx 2 vbn 2 iref 3 vgr 3 vbs 3 pdb 4} { track M $net $i }
+foreach {net i} {vss 0 vycm 1 vbc 1 gref 2 vx 2 vbn 2 vbq 2 iref 3 vgr 3 vbs 3 pdb 4} { track M $net $i }
 set m_hi 0
 foreach {d size} $m_devs { set m_hi [expr {max($m_hi, [lindex $size 0])}] }
 set ym [expr {$base(M) + 0.3 + $m_hi}]
@@ -315,8 +318,9 @@ nq::ring $xr_w $yr_s $xr_e $yr_n psd psc
 nq::ring $xr_w $yw_s $xr_e $yw_n nsd nsc nwell
 
 # --- n rows ---
-array set n_net {A vbn B vm1 C vxm V vbs Q vbq}
-array set n_top {A vbc B vbp C vxcm}
+array set n_net {A vbn B vm1 C vxm V vbs Q vq1}
+array set n_top {A vbc B vbp C vxcm Q vbq}
+array set n_gate {A vbn B vbn C vbn V vbs Q vbs}
 set nA {} ; set nV {} ; set nR {}
 for {set c 0} {$c < [llength $n_seq]} {incr c} {
     set u [lindex $n_seq $c]
@@ -324,13 +328,15 @@ for {set c 0} {$c < [llength $n_seq]} {incr c} {
         tap n1_$c 0 vss
         tap n2_$c 0 $n_top($u)
         bridge n1_$c n2_$c 1 $n_net($u)
-        lappend nA n1_$c ; lappend nR n2_$c
+        lappend nR n2_$c
     } else {
         # sources on vss, through to the dummy above
         short n2_$c
         bridge n1_$c n2_$c 0 vss
-        if {$u eq {d}} { short n1_$c } else { tap n1_$c 1 $n_net($u) ; lappend nV n1_$c }
+        if {$u eq {d}} { short n1_$c ; continue }
+        tap n1_$c 1 $n_net($u)
     }
+    if {$n_gate($u) eq {vbn}} { lappend nA n1_$c } else { lappend nV n1_$c }
 }
 gates g:N:vbn vbn $nA
 gates g:N:vbs vbs $nV
@@ -359,13 +365,14 @@ for {set c 0} {$c < [llength $p_seq]} {incr c} {
 }
 gates g:P:vbp vbp $pP
 gates g:P:vbq vbq $pQ
-foreach {d nets} {Mxr {vxcm vdd} Mswp {iref vbc iref} Mup {vdd vbp} Mvsw {vdd rvt} Mip {vdd pdb}} {
+foreach {d nets} {Mxr {vxcm vdd} Mswp {iref vbc iref} Mup {vdd vbp} Mqup {vdd vbq} Mvsw {vdd rvt}
+                  Mip {vdd pdb}} {
     set k 0
     foreach net $nets { tap $d $k $net ; incr k }
 }
 gates g:P:vxcm vxcm Mxr
 gates g:P:pdw pd Mswp
-gates g:P:pdb pdb Mup
+gates g:P:pdb pdb {Mup Mqup}
 gates g:P:pde pd {Mvsw Mip}
 
 # --- resistors ---
@@ -407,7 +414,7 @@ rise [expr {[ncol 16] + 0.35}] g:N:vbs N:vbs M:vbs
 rise [expr {[ncol 1] + 1.0}] N:vbc g:N:vbc
 rise [expr {[sx Moffc 0] - 0.5}] N:vbc M:vbc
 rise [expr {[sx Mswp 2] + 0.45}] M:vbc P:vbc
-rise [expr {[ncol 17] + 1.0}] N:vbq P:vbq
+rise [expr {[ncol 17] + 1.6}] N:vbq M:vbq P:vbq
 rise [expr {[pcol 14] + 0.2}] P:vbq g:P:vbq
 rise [expr {[pcol 8] - 0.7}] N:vbp P:vbp g:P:vbp
 rise [expr {[fx Mxr 0] + 0.6}] N:vxcm P:vxcm g:P:vxcm
@@ -444,7 +451,7 @@ m4 $xv [ly P:vcmr] [expr {$y_n - $pad / 2}] vcmr
 nq::stack $xv [expr {$y_n - $pad / 2}] 3 4
 set P {}
 foreach {name key side} {vdd P:vdd w vss N:vss w iref M:iref w pd g:M:pd e vbp P:vbp e vbn N:vbn e vbs M:vbs e
-                         vxcm N:vxcm w vycm M:vycm w} {
+                         vbq M:vbq e vxcm N:vxcm w vycm M:vycm w} {
     set y [ly $key]
     if {$side eq {w}} {
         grow $key [expr {$x_w + $wt / 2}]
@@ -470,7 +477,7 @@ apart "Metal5 jogs" $H5
 
 # ports in the schematic's order
 set i 0
-foreach name {vdd vss iref pd vbp vbn vbs vcmr vxcm vycm} {
+foreach name {vdd vss iref pd vbp vbn vbs vbq vcmr vxcm vycm} {
     set r [dict get $P $name]
     nq::port $name [incr i] m3 {*}$r
     lassign [lmap v $r {nq::snap $v}] a b c d

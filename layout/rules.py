@@ -146,7 +146,7 @@ def report(cell, rule, found, layout):
     return VIOLATION if found else CLEAN
 
 
-def check_file(path, cell_name=None):
+def check_file(path, cell_name=None, rules=("lub", "wide")):
     try:
         layout, top = read_top(path, cell_name)
     except InputError as e:
@@ -155,12 +155,18 @@ def check_file(path, cell_name=None):
     name = top.name
     status = CLEAN
 
-    far = lu_b(layout, top)
-    if far is None:
-        print(f"{name} LU.b: no N+ area outside a well to judge")
-        status = CANNOT_JUDGE
+    if "lub" in rules:
+        far = lu_b(layout, top)
+        if far is None:
+            print(f"{name} LU.b: no N+ area outside a well to judge")
+            status = CANNOT_JUDGE
+        else:
+            status = max(status, report(name, "LU.b", far, layout))
     else:
-        status = max(status, report(name, "LU.b", far, layout))
+        print(f"{name} LU.b: not asked for")
+    if "wide" not in rules:
+        print(f"{name} wide-metal spacing: not asked for")
+        return status
 
     exempt = {"TopMetal2": shapes(layout, top, IND)}
     judged = False
@@ -184,8 +190,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="LU.b and wide-metal spacing on SG13G2 GDS files")
     parser.add_argument("files", nargs="+", metavar="FILE.gds")
     parser.add_argument("--cell", help="top cell to judge (default: the file's only top cell)")
+    parser.add_argument("--only", choices=["lub", "wide"], help="judge one rule alone (default: both)")
     args = parser.parse_args(argv)
-    return max(check_file(path, args.cell) for path in args.files)
+    rules = (args.only,) if args.only else ("lub", "wide")
+    return max(check_file(path, args.cell, rules) for path in args.files)
 
 
 if __name__ == "__main__":

@@ -8,3 +8,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	  --tcl 'set undo_type memory' -o $(CURDIR)/build/netlist $< >$@.log 2>&1
 	@test -s $@ || { cat $@.log; echo "netlist of $< not written"; exit 1; }
 	@! grep -qi "error" $@.log || { cat $@.log; exit 1; }
+
+# The whole circuit for the drawn top: the four leaves and the hand-written top in one file
+build/netlist/notch_quad.spice: $(LEAVES:%=build/netlist/%.spice) spice/notch_quad.spice
+	cat $^ > $@

@@ -248,3 +248,23 @@ def test_command_line(tmp_path):
                           capture_output=True, text=True, cwd=ROOT)
     assert done.returncode == 2
     assert "no such file" in done.stdout
+
+
+def test_only_wide_metal_passes_a_cell_with_no_nplus(tmp_path, capsys):
+    code, out = run(capsys, gds("rules_no_nplus", tmp_path), "--only", "wide")
+    assert code == 0, out
+    assert "rules_no_nplus LU.b: not asked for" in out
+    assert counts(out, "rules_no_nplus") == M1
+
+
+def test_only_wide_metal_still_fails_a_violation(tmp_path, capsys):
+    code, out = run(capsys, gds("rules_m1e_fail", tmp_path), "--only", "wide")
+    assert code == 1, out
+    assert counts(out, "rules_m1e_fail")["M1.e"] == 1
+
+
+def test_only_lub_leaves_the_metal_alone(tmp_path, capsys):
+    code, out = run(capsys, gds("rules_lub_far", tmp_path), "--only", "lub")
+    assert code == 1, out
+    assert counts(out, "rules_lub_far") == {"LU.b": 1}
+    assert "rules_lub_far wide-metal spacing: not asked for" in out

@@ -3,8 +3,8 @@
 * Currents are the tt operating point of the schematic at X = Y = 0.
 * io: vdd vss
 * in: iref pd
-* out: vbp vbn vbs vcmr vxcm vycm
-.subckt nq_bias vdd vss iref pd vbp vbn vbs vcmr vxcm vycm
+* out: vbp vbn vbs vbq vcmr vxcm vycm
+.subckt nq_bias vdd vss iref pd vbp vbn vbs vbq vcmr vxcm vycm
 XMip pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; pd inverter
 XMin pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; pd inverter
 XMsw iref pdb vbc vss sg13_lv_nmos w=2u l=0.5u ng=1 ; iref switch, n side: the pin sits near 0.6 V, so a lone nMOS shuts at ss_cold
@@ -18,20 +18,22 @@ XMn1 vm1 vbn vss vss sg13_lv_nmos w=8u l=1u ng=4 ; 4 n-units, 5 uA into the vbp 
 XMpd vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=4 ; vbp diode, 4 p-units, 5 uA: a p-unit carries 1.25 uA
 XMup vbp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; holds vbp at vdd asleep: every pMOS source off
 XMc1 vgr vbp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2 ; 2 p-units into the edge replica
-XMt vgr vgr vx vss sg13_lv_nmos w=4u l=2u ng=1 ; edge replica, top: 16 times the bottom's W/L holds it at the weak-inversion edge
-XMb vx vgr vss vss sg13_lv_nmos w=2u l=2u ng=1 ; edge replica, bottom: vx tracks the load sinks' Vdsat plus about 55 mV
+XMt vgr vgr vx vss sg13_lv_nmos w=4u l=2u ng=1 ; edge replica, top: twice the bottom's W/L, both in weak inversion
+XMb vx vgr vss vss sg13_lv_nmos w=2u l=2u ng=1 ; edge replica, bottom: vx tracks the load sinks' Vdsat plus 35 to 46 mV over the corners
 XMc2 vcmr vbp vdd vdd sg13_lv_pmos w=3u l=0.5u ng=3 ; 3 p-units through Rh
-XMq1 vbq vbs vss vss sg13_lv_nmos w=2u l=1u ng=1 ; copy of the shift reference current, 1 n-unit of vbs
-XMq2 vbq vbq vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2 ; its p diode, 2 p-units: Mq3 takes half
-XMq3 vcmr vbq vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ; copy into Rh: a rppd-free share of the drop, which rises with vdd and falling Vtn
-XRh vcmr vx vss rppd w=0.5e-6 l=41e-6 b=0 m=1 ; 83 mV over vx: vcmr is the middle of the load window, 0.26 V at tt
+XMqc vbq vbc vq1 vss sg13_lv_nmos w=2u l=1u ng=1 ; cascode of Mq1: uncascoded, the copy ran 26 to 40% high
+XMq1 vq1 vbs vss vss sg13_lv_nmos w=2u l=1u ng=1 ; copy of the shift reference current, 1 n-unit of vbs
+XMq2 vbq vbq vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2 ; its p diode, 2 p-units: vbq serves the adders' shift sources and Mq3, half a vbs unit a p-unit
+XMq3 vcmr vbq vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ; 1 p-unit into Rh: a rppd-free share of the drop, which rises with vdd and falling Vtn
+XRh vcmr vx vss rppd w=0.5e-6 l=41e-6 b=0 m=1 ; about 0.1 V over vx: vcmr is the middle of the load window, 0.26 V at tt
 XMvsw rvt pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; shift reference switch
 XRv rvt vbs vss rppd w=0.5e-6 l=1160e-6 b=0 m=1 ; shift reference, (vdd - Vgs)/Rv: the adders' level shift grows with vdd and falling Vtn
 XMvs vbs vbs vss vss sg13_lv_nmos w=2u l=1u ng=1 ; shift reference diode, 1 n-unit
 XMvoff vbs pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; holds vbs low asleep
+XMqup vbq pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; holds vbq at vdd asleep
 XMxr vxcm vxcm vdd vdd sg13_lv_pmos w=4u l=1.5u ng=1 ; V-to-I replica, equal to Mv: X centred on it puts 3.75 uA in each Mv
 XMxsc vxcm vbc vxm vss sg13_lv_nmos w=6u l=1u ng=3 ; cascode of Mxs
-XMxs vxm vbn vss vss sg13_lv_nmos w=6u l=1u ng=3 ; 3 n-units, 3.75 uA: a replica this strong recovers in a few ns on wake
+XMxs vxm vbn vss vss sg13_lv_nmos w=6u l=1u ng=3 ; 3 n-units, 3.75 uA: a full-size replica settles about 30 ns after vbn on wake
 XMyc vycm vbp vdd vdd sg13_lv_pmos w=3u l=0.5u ng=3 ; 3 p-units, 3.75 uA into the Y replica
 XMyr vycm vycm gref vss sg13_lv_nmos w=5.8u l=2.5u ng=1 ; M6 replica, equal to M6: Y centred on it follows Vgs6 and its body effect
 XRyr gref vss vss rppd w=0.5e-6 l=112e-6 b=0 m=1 ; 0.195 V, so the quad gates sit near 0.19 V at zero input
