@@ -1,12 +1,11 @@
 * notch-quad ac: small-signal X into the 200 fF loads at Y = +200 mV, X = 0
 .include $ROOT/benches/fixture.inc
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* awake: pd held low by a kit inverter, as the controller drives it
+* awake: pd held low by an inverter of kit MOS, as the controller drives it
 vpdb pdb 0 {vdd}
-xpd pd pdb vdd vss sg13g2_inv_1
+xpd pd pdb vdd vss lane_inv
 vfsb fsb 0 {vdd}
-xfs fs fsb vdd vss sg13g2_inv_1
+xfs fs fsb vdd vss lane_inv
 
 * X: ac 1 differential, half in antiphase on each side; Y +200 mV
 vxp xpd xcm dc 0 ac 0.5

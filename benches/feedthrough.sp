@@ -1,13 +1,12 @@
 * notch-quad feedthrough: X swept at Y = 0, full scale and offset, load window (one mismatch sample a run)
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/drivers_dc.inc
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* awake: pd held low by a kit inverter, as the controller drives it
+* awake: pd held low by an inverter of kit MOS, as the controller drives it
 vpdb pdb 0 {vdd}
-xpd pd pdb vdd vss sg13g2_inv_1
+xpd pd pdb vdd vss lane_inv
 vfsb fsb 0 {vdd}
-xfs fs fsb vdd vss sg13g2_inv_1
+xfs fs fsb vdd vss lane_inv
 .option reltol=1e-4
 .control
 set num_threads=1

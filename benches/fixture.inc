@@ -38,6 +38,13 @@ rxn xnd xn 1k
 ryp ypd yp 1k
 ryn ynd yn 1k
 
+* the controller's output stage: an inverter of kit MOS (the sizes of the kit's inverter cell), so that no
+* standard cell without a layout sits in the benches
+.subckt lane_inv out in vp vn
+xp out in vp vp sg13_lv_pmos w=1.12u l=0.13u ng=1
+xn out in vn vn sg13_lv_nmos w=0.74u l=0.13u ng=1
+.ends
+
 * device under test
 .include $ROOT/spice/notch_quad.spice
 xdut vdd vss iref pd fs xp xn yp yn vop von vxcm vycm notch_quad

@@ -1,7 +1,6 @@
-* nq_sleep in d_cosim driving the macro's pd through a kit inverter
+* nq_sleep in d_cosim driving the macro's pd through an inverter of kit MOS
 * Needs the nets clk, rst_n and burst from the deck. Clock edges rise at 5 ns + k x 10 ns;
 * launch rst_n and burst 300 ps after a rising edge.
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * lane clock, 100 MHz, 50 ps edges
 vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
@@ -21,7 +20,7 @@ asl_out [pdb_d fsb_d ready_d] [pdb fsb ready] nq_sleep_out
 * pd driver and its wire
 * The inverter has a supply of its own, so the macro's supply current is the vdd source's alone.
 vddl vddl 0 {vdd}
-xpd pd pdb vddl vss sg13g2_inv_1
-xfs fs fsb vddl vss sg13g2_inv_1
+xpd pd pdb vddl vss lane_inv
+xfs fs fsb vddl vss lane_inv
 cw_pd pd vss 20f
 cw_fs fs vss 20f

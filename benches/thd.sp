@@ -1,12 +1,11 @@
 * notch-quad thd: X 1 MHz 400 mVpp differential, Y +150 mV DC, harmonics of vop - von
 .include $ROOT/benches/fixture.inc
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* awake: pd held low by a kit inverter, as the controller drives it
+* awake: pd held low by an inverter of kit MOS, as the controller drives it
 vpdb pdb 0 {vdd}
-xpd pd pdb vdd vss sg13g2_inv_1
+xpd pd pdb vdd vss lane_inv
 vfsb fsb 0 {vdd}
-xfs fs fsb vdd vss sg13g2_inv_1
+xfs fs fsb vdd vss lane_inv
 
 * X sine in antiphase, +-100 mV a side around vxcm; Y +150 mV around vycm
 vxp xpd xcm dc 0 sin(0 0.1 1meg 0 0 0)

@@ -1,14 +1,13 @@
 * notch-quad wake: pd falls at 100 ns from the settled sleep state, X = Y = +200 mV
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/drivers_dc.inc
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* pd through a kit inverter: pdb rises at 100 ns, so pd falls with a CMOS edge
+* pd through an inverter of kit MOS: pdb rises at 100 ns, so pd falls with a CMOS edge
 vpdb pdb 0 pwl(0 0 100n 0 100.05n {vdd})
-xpd pd pdb vdd vss sg13g2_inv_1
+xpd pd pdb vdd vss lane_inv
 * fs high for the controller's six fast clocks after the edge
 vfsb fsb 0 pwl(0 {vdd} 100n {vdd} 100.05n 0 160n 0 160.05n {vdd})
-xfs fs fsb vdd vss sg13g2_inv_1
+xfs fs fsb vdd vss lane_inv
 cw_fs fs vss 20f
 cw_pd pd vss 20f
 

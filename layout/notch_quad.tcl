@@ -133,10 +133,10 @@ lassign [dict get $L(nq_bias) bbox] bx1 by1
 put nq_bias xbias [- $x_bw $bx1] [- $b_dy $by1]
 set x_be [lindex [bb xbias] 2]
 # channel W: one column a net, from the bias's side
-set cols {vdd_a vss_a vbn vbs vbq fs pd vbp}
+set cols {vdd_a vss_a vbn vbs vbq vbp fs pd}
 set k 0
 foreach n $cols { set x_c($n) [expr {$x_be + $e_gap + $k * $tp}] ; incr k }
-set x_A [expr {$x_c(vbp) + $e_gap}]
+set x_A [expr {$x_c([lindex $cols end]) + $e_gap}]
 lassign [dict get $L(nq_adders) bbox] ax1 ay1
 put nq_adders xadd [- $x_A $ax1] [- $ay1]
 set y_at [lindex [bb xadd] 3]

@@ -15,7 +15,10 @@
 # wiring in all four columns; Mv and M6 sit between two dummies of their own size, so the four rows end in dummies.
 # The Rl arrays of neighbouring columns are 0.72 um apart: Magic's output merges their SalBlock across the gap.
 # Metal2 is the device strips, Metal3 the tracks along the bands, Metal4 the lines along a column, Metal5 and
-# TopMetal1 the MIM plates.
+# TopMetal1 the MIM plates; Metal5 also takes fsb along band C and vbq over the west block.
+# vbq is a weak bias line and keeps clear of the switching nets pd, pdb, fs and fsb: fsb runs on Metal5 over the
+# vdd track and comes down only to the Mj gate pads, a vdd line separates the fsb and vbq lines in the west block,
+# and a vss track lies between vbs and pdb under vbq.
 #
 # Ports, rectangles that touch the bounding box, in um at the sizes below (the script prints them; the cell is
 # 57.225 x 72.22 um, from (0, 0) to (57.225, 72.22)):
@@ -223,7 +226,7 @@ set yD2 [expr {$yD + [poly nq_adders_v] + $t_ring}]
 set yC1 [expr {$yD2 + 0.46 + $w_gap + 0.46}]          ;# band C ring
 set ysc [expr {$yC1 + $t_ring + 0.87}]                 ;# Mk strip centre (its poly ends 0.87 um below)
 set yc1 [expr {$ysc + 2.75}]                            ;# Mm, Mo centre
-set yq  [expr {$yc1 - $tp - 0.6}]                       ;# vbq track, between the fsb and vdd tracks
+set yq  [expr {$yc1 - $tp - 0.6}]                       ;# vbq track, on the Mr gate pads
 set yrs [expr {$yq + 0.72}]                             ;# Mr strip centre: its bottom gate pads on vbq
 set yC2 [expr {max($yc1 + [poly nq_adders_m], $ysc + 4.68) + $t_ring}]
 
@@ -331,10 +334,17 @@ set yj [at $c $yfb]
 tap $c $xCj 0 $yfb ; h m3 [sx nq_adders_k $xCk 1] [sx $c $xCj 0] $yfb
 tap $c $xCj 1 $yfb ; h m3 [sx $c $xCj 1] $L(f) $yfb ; via 3 $L(f) $yfb
 set yfsb [wpad $c $xCj $yj] ; via 2 $xCj $yfsb
+# fsb: down from its Metal5 track over vdd2 to Mj's gate pad, the one fsb shape beside the vbq track
+set y5 $yvdd2
+set yfp5 [expr {$yfsb - 0.085}]   ;# Metal3 pad 0.38 um square, as low as the fb track allows
+set x5 [expr {$xCj - 0.5}]         ;# the drop, west of the pad, away from the f line
+nq::crect m3 $xCj $yfp5 0.38 0.38 ; via 3 $xCj $yfp5
+h m4 $x5 $xCj $yfp5 ; via 4 $x5 $yfp5
+v m5 $x5 $y5 $yfp5
 # Mr: sources (0, 2, 4) on vdd, drains (1, 3) up to the sf track, gates (bottom) on vbq
 set c nq_adders_r
-set yvdd1 [expr {$yc1 - $tp}]
 set ysf [expr {$yc1 + 0.3}]
+set yvdd1 [expr {$ysf - 0.55}]   ;# as far from the vbq track as the sf track allows
 taps $c $xCr 0 $yvdd1
 foreach k {1 3} {
     set x [sx $c $xCr $k]
@@ -421,9 +431,10 @@ set ygbs [gy nq_adders_d [at nq_adders_d $ybd] 1]                ;# Mbs gate tra
 set xnf $xin
 set yni [expr {$ygbs + 0.51}] ; set yfn [expr {$yni + 2.75}]     ;# Mni, Mfn strip centres
 set X(vda) $xsw
-foreach {n k} {pdb 0 pd 1 fs 2 fsb 3 vbq 4} { set X($n) [expr {$xin + 0.9 + $k * 0.6}] }
+foreach {n k} {pdb 0 pd 1 fs 2 fsb 3} { set X($n) [expr {$xin + 0.9 + $k * 0.6}] }
 
-set x0 [expr {$X(fsb) + 0.9}] ;# column 1's west edge, 0.3 um east of the vbq line
+set x0 [expr {$X(fsb) + 0.9}] ;# column 1's west edge
+set X(vbq) [expr {$x0 + 0.3}]
 set order {1 4 3 2}           ;# adders from west to east
 for {set i 0} {$i < 4} {incr i} {
     set xc($i) [expr {$x0 + $i * $wc}]
@@ -484,7 +495,7 @@ foreach {c y side d gn} [list nq_adders_n $yni 1 pdb pd nq_adders_nt $yfn -1 fsb
 v m4 $X(pdb) $ypi $top(pdb)
 v m4 $X(pd) $ypd $top(pd)
 v m4 $X(fs) $yfs_g $top(fs)
-v m4 $X(fsb) $yfsb $top(fsb) ; via 3 $X(fsb) $yfsb
+v m4 $X(fsb) $y5 $top(fsb) ; via 3 $X(fsb) $yfsb ; via 4 $X(fsb) $y5
 
 # Rings: vss around A and B with a bar between them and around E, vdd around C, vda around D
 nq::ring $xwr $yB1 $xer $yA2 psd psc
@@ -502,15 +513,22 @@ h m3 $X(vda) $xer $yvda ; foreach x [list $xcr $xer] { nq::stack $x $yvda 1 3 }
 h m3 $xw1 $xer $yvdd2 ; foreach x [list $xwr $xer] { nq::stack $x $yvdd2 1 3 }
 h m3 [sx nq_adders_r [expr {$xc(0) + $xCr}] 0] $xer $yvdd1 ; nq::stack $xer $yvdd1 1 3
 h m3 $xw1 [fx nq_adders_k [expr {$last + $xCk}] 3] $yvbp
-h m3 [sx nq_adders_j $xin 1] [expr {$last + $xCj}] $yfsb
+h m3 [sx nq_adders_j $xin 1] $X(fsb) $yfsb
+h m5 $X(fsb) [expr {$last + $wc - 0.3}] $y5   ;# on past the last column: every f line sees one crossing
 h m3 $xw1 [fx nq_adders_t [expr {$last + $xBt}] 0] $yvbn
 h m3 [sx nq_adders_d $xbs 1] [sx nq_adders_t [expr {$last + $xBt}] 0] $ybs
 h m3 $xw1 [fx nq_adders_s [expr {$last + $xBs}] 1] $yvbs
-# vbq: from the west edge beside vbs down the X(vbq) line to its track in band C
+# vbq: from the west edge on Metal5 over the west block's lines, down the X(vbq) line to its track in band C
 set yvbq [expr {$yvbs + 0.6}]
-h m3 $xw1 $X(vbq) $yvbq ; via 3 $X(vbq) $yvbq
+set xq5 0.45                      ;# its stack up to Metal5, inside the port
+set xsh [expr {$X(fsb) + 0.51}]   ;# vdd line between the fsb and vbq lines, at the Metal4 spacing from fsb
+h m3 $xw1 $xq5 $yvbq ; nq::stack $xq5 $yvbq 3 5
+h m5 $xq5 $X(vbq) $yvbq ; via 4 $X(vbq) $yvbq
 v m4 $X(vbq) $yvbq $yq ; via 3 $X(vbq) $yq
 h m3 $X(vbq) [fx nq_adders_r [expr {$last + $xCr}] 3] $yq
+v m4 $xsh $yq $yvbq ; nq::stack $xsh $yC2 1 4   ;# tied to ring C
+# vss track under vbq's Metal5, between vbs and the pdb track, on Mbs's source strip
+h m3 [expr {$xq5 + 0.51}] $xsh $yvbq ; tap nq_adders_d $xbs 0 $yvbq
 
 # Inputs: x lines of adders 1, 2 on xp and 3, 4 on xn; y lines of 1, 4 on yp and 2, 3 on yn
 set xmid [expr {$x0 + 2 * $wc}]

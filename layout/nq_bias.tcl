@@ -4,33 +4,34 @@
 # Floorplan, south to north, origin at the centre of the first n-unit column's lower device:
 #
 #   p+ tap ring on vss round the n rows:
-#     N1  [ d A B A C A B A C A B A C A B A V Q d ]   n-units: A Mref, B Mn1, C Mxs, V Mvs, Q Mq1, d dummy
+#     N1  [ d A B A C A B A C A B A C A B A Q V Q d ]   n-units: A Mref, B Mn1, C Mxs, V Mvs, Q Mq1, d dummy
 #         channel: Metal3 tracks shared by both rows
-#     N2  [ d R N R X R N R X R N R X R N R d K d ]   cascodes over their units: R Mrc, N Mnc, X Mxsc, K Mqc
+#     N2  [ d R N R X R N R X R N R X R N R K d K d ]   cascodes over their units: R Mrc, N Mnc, X Mxsc, K Mqc
 #     misc n row: Myr, Msw, Mt and Mb side by side, Moffc, Moff, Mvoff, Min, their channel below
 #   n-well with its n+ tap ring on vdd:
-#     P   Mxr Mswp [ d Y P H C P Y H P C H P Y Q q Q d ] Mup Mqup Mvsw Mip
+#     P   Mxr Mswp [ d Y P H C P Y H P C H P Y Q Q q Q Q d ] Mqup Mup Mvsw Mip
 #         p-units: Y Myc, P Mpd, H Mc2, C Mc1, Q Mq2, q Mq3; their channel below
 #   rppd block: Ryr (4 segments), Rv (32), Rh (2), folded and joined in series on Metal2
 #
 # Every unit is a one-finger device with its own diffusion at a fixed pitch, so each sees the same
-# neighbours; the n-unit sequence is a palindrome, so Mref, Mn1 and Mxs share one centroid.
+# neighbours. Mref, Mn1 and Mxs share one centroid, Mq1 and Mvs another, and so do Mq2 and Mq3.
 # Each row's gates face away from its channel: Metal2 runs from every source and drain strip into the
 # channel, a Via2 there on the net's Metal3 track. Gate bars are Metal3 over Metal2 pads; Metal4 lines
 # join tracks and gate bars between rows; Metal5 jogs reach the resistor ends. The script stops when two
 # Metal3, Metal4 or Metal5 lines of different nets come closer than a track pitch.
+# vbq only crosses the pd and pdb lines and runs beside none of them: a few fF from either slow its wake.
 #
 # Ports, Metal3 rectangles that touch the bounding box: vbp, vbn, vbs, vbq and pd east towards the adders and
 # the core, vcmr north towards the load, iref, vxcm, vycm, vdd and vss west on the macro's outer edge. In um at
-# the sizes below (the script prints them; the cell is 40.00 x 69.06 um, from (-2.00, -2.22) to (38.00, 66.84)):
+# the sizes below (the script prints them; the cell is 42.00 x 69.06 um, from (-2.00, -2.22) to (40.00, 66.84)):
 #   vdd   west   x   -2.000 ..   -1.400   y   22.050 ..   22.350
 #   vss   west   x   -2.000 ..   -1.400   y    1.150 ..    1.450
 #   iref  west   x   -2.000 ..   -1.400   y    8.480 ..    8.780
-#   pd    east   x   37.400 ..   38.000   y   16.330 ..   16.630
-#   vbp   east   x   37.400 ..   38.000   y   21.540 ..   21.840
-#   vbn   east   x   37.400 ..   38.000   y    2.170 ..    2.470
-#   vbs   east   x   37.400 ..   38.000   y    8.480 ..    8.780
-#   vbq   east   x   37.400 ..   38.000   y    8.990 ..    9.290
+#   pd    east   x   39.400 ..   40.000   y   16.330 ..   16.630
+#   vbp   east   x   39.400 ..   40.000   y   21.540 ..   21.840
+#   vbn   east   x   39.400 ..   40.000   y    2.170 ..    2.470
+#   vbs   east   x   39.400 ..   40.000   y    8.480 ..    8.780
+#   vbq   east   x   39.400 ..   40.000   y    8.990 ..    9.290
 #   vcmr  north  x   36.770 ..   37.070   y   66.240 ..   66.840
 #   vxcm  west   x   -2.000 ..   -1.400   y    4.720 ..    5.020
 #   vycm  west   x   -2.000 ..   -1.400   y    9.500 ..    9.800
@@ -42,12 +43,12 @@ set out build/layout
 # Devices: finger width, L, fingers (schematic sizes; the units are one finger each)
 set nu {2 1 1}                     ;# n-unit
 set pu {1 0.5 1}                   ;# p-unit
-set n_seq {d A B A C A B A C A B A C A B A V Q d}
-set p_seq {d Y P H C P Y H P C H P Y Q q Q d}
+set n_seq {d A B A C A B A C A B A C A B A Q V Q d}
+set p_seq {d Y P H C P Y H P C H P Y Q Q q Q Q d}
 set m_devs {Myr {5.8 2.5 1} Msw {2 0.5 1} Mt {4 2 1} Mb {2 2 1} Moffc {0.5 0.13 1} Moff {0.5 0.13 1}
             Mvoff {0.5 0.13 1} Min {0.5 0.13 1}}
 set pw_devs {Mxr {4 1.5 1} Mswp {4 0.3 2}}
-set pe_devs {Mup {1 0.13 1} Mqup {1 0.13 1} Mvsw {2 0.13 1} Mip {1 0.13 1}}
+set pe_devs {Mqup {1 0.13 1} Mup {1 0.13 1} Mvsw {2 0.13 1} Mip {1 0.13 1}}
 # Resistors: width, segments and segment length (Rv 1160 um, Ryr 112 um, Rh 41 um)
 set r_w 0.5
 set r_segs {Ryr 4 28 Rv 32 36.25 Rh 2 20.5}
@@ -209,7 +210,7 @@ set ph [dhalf $pl 1]
 # n rows and their channel (tracks upward from the lower row)
 set yN1 0.0
 set base(N) [expr {$yN1 + $nwf / 2.0 + 0.3}] ; set dir(N) 1
-foreach {net i} {vss 0 vbs 1 vbn 2 vm1 3 vbq 3 vxm 4 vbc 5 vbp 6 vxcm 7} { track N $net $i }
+foreach {net i} {vss 0 vbs 1 vbn 2 vm1 3 vxm 4 vq1 4 vbc 5 vbp 6 vbq 6 vxcm 7} { track N $net $i }
 set yN2 [expr {[ly N:vxcm] + 0.3 + $nwf / 2.0}]
 for {set c 0} {$c < [llength $n_seq]} {incr c} {
     set x [expr {$c * $n_px}]
@@ -243,7 +244,7 @@ set yr_n [expr {$ym + 0.37 + $ring}]
 # p row in its n-well, its channel below it
 set yw_s [expr {$yr_n + 0.15 + $w_gap + 0.46}]   ;# n+ ring's south line
 set base(P) [expr {$yw_s + 0.6 + 6 * $tp}] ; set dir(P) -1
-foreach {net i} {vdd 0 vbp 1 vcmr 2 vxcm 2 vgr 3 iref 3 rvt 3 vycm 4 pdb 4 vbq 5 vbc 5 pd 6} { track P $net $i }
+foreach {net i} {vdd 0 vbp 1 vcmr 2 vxcm 2 vgr 3 iref 3 vycm 4 vbq 4 rvt 4 vbc 5 pd 6 pdb 6} { track P $net $i }
 set p_hi 0
 foreach {d size} [concat $pw_devs $pe_devs] { set p_hi [expr {max($p_hi, [lindex $size 0])}] }
 set yp [expr {$base(P) + 0.3 + $p_hi}]
@@ -410,37 +411,39 @@ foreach key {N:vss M:vss P:vdd} {
 }
 # the lines between the rows
 rise [expr {[sx Moff 0] - 0.5}] g:N:vbn N:vbn M:vbn
-rise [expr {[ncol 16] + 0.35}] g:N:vbs N:vbs M:vbs
 rise [expr {[ncol 1] + 1.0}] N:vbc g:N:vbc
 rise [expr {[sx Moffc 0] - 0.5}] N:vbc M:vbc
 rise [expr {[sx Mswp 2] + 0.45}] M:vbc P:vbc
-rise [expr {[ncol 17] + 1.6}] N:vbq M:vbq P:vbq
-rise [expr {[pcol 14] + 0.2}] P:vbq g:P:vbq
+# vbq: up west of Mqup, and out to its port past the last column
+rise [expr {[ncol 15] + 0.9}] N:vbq P:vbq
+rise [expr {[ncol 19] + 0.6}] N:vbq M:vbq
+rise [expr {[pcol 15] + 0.2}] P:vbq g:P:vbq
 rise [expr {[pcol 8] - 0.7}] N:vbp P:vbp g:P:vbp
 rise [expr {[fx Mxr 0] + 0.6}] N:vxcm P:vxcm g:P:vxcm
 rise [expr {[fx Myr 0] - 0.8}] M:vycm g:M:vycm P:vycm
 rise [expr {[fx Mt 0] + 0.5}] M:vgr g:M:vgr P:vgr
 rise [expr {[sx Mswp 0] - 0.4}] M:iref P:iref
 rise [expr {[fx Msw 0] - 0.6}] M:pdb g:M:pdb
-rise [expr {[fx Mup 0] - 0.6}] M:pdb P:pdb g:P:pdb
+rise [expr {[fx Mvsw 0] + 1.0}] M:pdb P:pdb
+rise [expr {[fx Mup 0] - 0.7}] P:pdb g:P:pdb
 rise [expr {[fx Min 0] + 0.3}] g:M:pd P:pd
 rise [expr {[fx Mswp 0] + 0.35}] P:pd g:P:pdw
-rise [expr {[fx Mip 0] + 0.35}] P:pd g:P:pde
-# the resistors' ends: Ryr's vss end straight down to the p+ ring, the others through Metal5 jogs
+rise [expr {[fx Mvsw 0] + 0.35}] g:M:pd g:P:pde
+# the resistors' ends: Ryr's vss end straight down to the p+ ring, vbs straight up from the n rows to Rv's,
+# the others through Metal5 jogs
 line ring:vss $yr_n vss
 nq::stack [rseg Ryr 0] $yr_n 1 4
 rise [rseg Ryr 0] ring:vss r:Ryr0
+rise [rseg Rv 31] g:N:vbs N:vbs M:vbs r:Rv1
 set lv [expr {$yr0 + 1.0}]
 foreach {x key from} [list [expr {[sx Mt 0] - 0.07}] r:Ryr1 M:gref \
                            [expr {[fx Mt 0] + 1.6}] r:Rh0 M:vx \
-                           [expr {[fx Mvsw 0] - 0.8}] r:Rv0 P:rvt] {
+                           [expr {([rseg Rv 31] + [rseg Rh 0]) / 2}] r:Rv0 P:rvt] {
     grow $from $x
     nq::crect via3 $x [ly $from] 0.2 0.2
     jog $x [ly $from] $key $lv
     set lv [expr {$lv + $tp}]
 }
-# vbs continues from its track in the misc channel
-jog [expr {[ncol 16] + 0.35}] [ly M:vbs] r:Rv1 $lv
 # vcmr: up the east side, past Rh's end, to the north edge
 set xv [expr {[rseg Rh 1] + 0.7}]
 rise $xv P:vcmr r:Rh1
