@@ -1,48 +1,245 @@
 Design notes
 ============
 
-These notes explain how the first cut of notch-quad was sized and what went wrong on the way. "Schematic" means
-the leaf netlists that xschem writes, with the kit's models and the estimated wire loads of benches/wires.inc;
-nothing is laid out yet. Unless a figure names another run, it comes from ``make signoff`` (the sign-off
-configuration's benches on the schematic), and currents are the tt operating point at X = Y = 0.
+These notes explain how notch-quad is sized and what went wrong on the way. "Schematic" means the leaf netlists
+that xschem writes, with the kit's models; "extracted" means the whole drawn circuit, the four leaves and the routes
+between them, extracted by signoff (capacitance only). Unless a figure names another run, it comes from
+``make signoff`` and currents are the tt operating point at X = Y = 0.
 
 The circuit
 -----------
 
-The macro follows the Vgs-squared multiplier of the notch-quad architecture, with three changes that the
-thresholds of sg13_lv forced.
+The macro follows the Vgs-squared multiplier of the notch-quad architecture. The quad is four pMOS of 7.3/1.4 um
+(10 uA each, Vov 0.22 V) in one well on VS, fed by a tail of 32 p-units (40 uA) in two halves behind a series sleep
+switch. Four flipped-voltage-follower adders form the gate voltages g = y + a x - b:
 
-* **X enters through one pMOS V-to-I device per FVF, not through two X pairs.** This is the fallback named in the
-  architecture (section Budgets). Each FVF's current is K5 (vdd - x - Vtp)^2, so the square root of the current
-  is linear in x, and M6 turns it back into a gate voltage with a = sqrt(K5/K6). The X pairs and the FVF node
-  could not both close at 1.08 V (see the stack table below).
-* **The input common modes come from the macro.** vxcm is the gate voltage of a one-sixth replica of the V-to-I
-  device, so an X driver centred on it sets the adder current by the bias and not by the input common mode or the
-  thresholds, as the architecture intends. vycm is a one-sixth replica of M6 standing on a 0.175 V rppd drop, so
-  the quad gates sit near 0.23 V at zero input at every corner and M6's body effect is copied.
-* **Mf's gate is level-shifted.** With Mf's gate on M6's drain, M6's drain is only Vgs(Mf) (0.13 to 0.28 V over
-  the corners), below the highest quad gate (about 0.33 V). A long rppd carrying the level-shift sink's 1.6 uA
-  lifts the FVF node 0.42 V above Mf's gate. A pMOS source feeds the FVF node with 2.9 uA, so M6 carries the
-  V-to-I current (3.6 uA) plus 1.3 uA. A 54 fF MIM bypasses the resistor, and a 24 fF MIM on the FVF node sets
-  the loop's dominant pole.
+* **X enters through one pMOS V-to-I device per FVF** (Mv, 4/1.5 um at 3.75 uA), centred on vxcm, the gate of a
+  full-size replica of Mv. M6 (5.8/2.5 um) turns the current back into a gate voltage with a = sqrt(K5/K6), about
+  0.53.
+* **M6 carries exactly the V-to-I current.** Mf's gate sits about 0.5 V below the FVF node f so that M6 stays
+  saturated. A unity buffer of f (an nMOS pair on one n-unit) drives the level-shift resistor Rl (345 um of rppd);
+  the shift current (about 3 uA) has its own sink Ms on vbs and its own source Mr on vbq, so the buffer carries no
+  output current and nothing but Mv and M6 touches f. A 49 fF MIM bypasses Rl and a 64 fF MIM on f sets the loop's
+  dominant pole.
+* **The shift current grows with vdd and falling Vtn.** It is (vdd - Vgs)/Rv through a one-unit diode, so the shift
+  is 0.42 to 0.55 V over the corners: M6 needs more at the fast corners, Mv less at the slow ones.
+* **A wake boost** of 4 p-units into each f node is switched on while fs is high (six clocks after the pd edge).
+* **The load** is 21 kOhm of rppd a side in four interleaved segments, with two 40/2 um weak-inversion sinks (7 uA)
+  under CMFB. vcmr is the middle of the load window: a stacked edge replica of the sinks (Mt over Mb, which tracks
+  their Vdsat) plus a drop over Rh fed by 3 p-units and by half a unit of the shift reference, a share that does
+  not follow rppd. Two 40/0.3 um pMOS followers in their own wells carry 11.25 uA each into the 200 fF next stage.
 
-The quad is four separate pMOS of 5.2/1 um (12.4 uA each) in their own well on VS, fed by a 50 uA tail in two
-halves behind a series sleep switch. The load block (hand-written schematic) has 33 kOhm of rppd a side in four
-interleavable segments, two 80 um2 weak-inversion sinks of 18 uA under a CMFB made of one pMOS pair per load node
-on its own 4.5 uA tail, and two 40/0.3 um pMOS followers in their own wells at 14 uA each. The pMOS sources are
-units of 4/0.5 um on vbp, 4.6 uA each.
+Every bias mirror is whole units of one finger a polarity: an n-unit is a 2/1 um nMOS finger (1.25 uA), a p-unit a
+1/0.5 um pMOS finger (1.25 uA). iref (10 uA) flows through two stacked diodes of eight n-units, and the upper one
+(vbc) cascodes the n mirrors whose drains sit far from the reference's Vds (the vbp feed, the X replica's sink, the
+copy of the shift reference). Matched devices are separate instances, never m copies. The V-to-I replica and the M6
+replica are full-size copies of Mv and M6, finger for finger.
 
-Matched devices are separate instances, never m copies. Junction areas and perimeters come from the kit's
-MOS subcircuit, which computes as, ad, ps and pd from w and ng when the schematic leaves them at zero.
+The adder gain (Y to gate) is 0.87 to 0.88 and the follower gain about 0.986 over the corners; the X gain a is 0.50
+to 0.55 (nq_adders' own row, extracted).
 
-The adder gain (Y to gate) is 0.86 to 0.88 and the follower gain 0.984 to 0.986 over the corners (transfer).
+Load window
+-----------
+
+Every load node must stay between the sinks' Vdsat plus 50 mV and the 0.35 V ceiling, at full scale and at every
+corner. The sinks run in weak inversion, where the kit's Vdsat is about 4.5 kT/q (0.10 V at 0 C, 0.13 V at 85 C)
+whatever their size, so the window is 0.15 to 0.35 V cold and 0.18 to 0.35 V hot. Two things close it.
+
+* **A lighter load current in the sinks.** The load common mode is the quad's side current less the sinks', times
+  RL. With the quad at Vov 0.22 V (10 uA a device) and RL of 21 kOhm, the resistors carry 13 uA of the 20 uA a side
+  and the sinks 7 uA (they carried 18 of 25 uA in the first cut). Their gm and their share of the offset fall with
+  it.
+* **vcmr in the middle of the window.** The window's centre rises with temperature (the floor is PTAT) but must not
+  follow rppd: full scale grows with RL, so a vcmr that also grows with RL pushes the top node out at wcs. vcmr is
+  the drain of a stacked replica of the sinks (Mt over Mb, both weak inversion), which tracks their Vdsat, plus a
+  drop over Rh. Rh is fed by three p-units, whose drop follows rppd, and by half a unit of the shift reference,
+  (vdd - Vgs)/Rv, whose drop over Rh does not. The mix was chosen from the five corners and the four crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Full scale (mV)
+     - Lowest node (V)
+     - Highest node (V)
+     - Sinks' Vds - Vdsat (mV)
+   * - tt
+     - 134.0
+     - 0.178
+     - 0.313
+     - 61
+   * - ss_cold
+     - 153.5
+     - 0.159
+     - 0.315
+     - 52
+   * - ss_hot
+     - 125.3
+     - 0.208
+     - 0.336
+     - 73
+   * - ff_cold
+     - 132.6
+     - 0.165
+     - 0.300
+     - 58
+   * - ff_hot
+     - 109.5
+     - 0.208
+     - 0.319
+     - 71
+
+transfer and headroom on the schematic (the load nodes are the same extracted, which is C only). The crossings
+keep every row (doc/crossings.md). With mismatch the window is not wide enough at the slow corners (design review,
+R20): it is full at ss_hot above and ss_cold below, and the full-scale spread of 1.40:1 over the corners, which
+follows rppd (±10%) and the mobility's temperature coefficient, leaves no room to move vcmr.
+
+Stack table
+-----------
+
+Worst Vds - Vdsat over the 9 x 9 grid from the headroom bench (``signoff run signoff/notch_quad_schematic.toml``,
+schematic), in mV. The project asks 50 mV everywhere.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Quad tail
+     - 263
+     - 116
+     - 90
+     - 437
+     - 417
+   * - Quad devices
+     - 174
+     - 227
+     - 162
+     - 152
+     - 86
+   * - V-to-I devices
+     - 148
+     - 50
+     - 67
+     - 234
+     - 265
+   * - FVF followers M6
+     - 148
+     - 168
+     - 49
+     - 209
+     - -32
+   * - Level-shift sinks Ms
+     - 53
+     - 140
+     - 31
+     - 38
+     - -73
+   * - Load sinks
+     - 61
+     - 52
+     - 73
+     - 58
+     - 71
+   * - Output followers
+     - 435
+     - 490
+     - 450
+     - 402
+     - 350
+
+The FVF node f must sit above the highest gate by M6's Vdsat and below vdd by Mv's. The shift that sets it grows
+with vdd and falling Vtn, which gains about 80 mV at ff_hot over a constant shift, but the V-to-I devices at ss_cold
+cap it: M6 stays 32 mV short at ff_hot, where the nonlinearity is 1.3 %FS. The level-shift sinks sit on Mf's gate,
+0.07 V at ff_hot; their current only sets the shift, and the buffer keeps their error off g.
+
+Input common modes
+------------------
+
+The X and Y drivers centre their inputs on vxcm and vycm. vxcm ranges from 0.51 V (ss_cold) to 0.87 V (ff_hot) and
+vycm from 0.46 to 0.59 V. Moving the X common mode 15 mV low or high moves full scale by -1.6 and +1.7% at tt and
+by -1.8 and +1.9% at ss_cold; vdd 10 mV low moves it by 0.06% at tt and 0.07% at ss_cold when the drivers track
+vxcm (``make xcm-tolerance``, schematic). In the first cut the X gain moved 1.4% per 10 mV, because M6 carried
+1.3 uA that did not follow the X replica; now M6 carries exactly the V-to-I current and what remains is the V-to-I
+device's own departure from square law.
+
+Output offset
+-------------
+
+``tools/offset_split.sh`` runs the feedthrough bench's 30 fixed-seed samples at tt on the schematic with the kit's
+mismatch off (mm_ok=0) outside one device group at a time; signoff computes the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Offset sigma (mV)
+     - Sigma (%FS)
+   * - FVF followers M6
+     - 2.29
+     - 1.72
+   * - Buffers and level shift (Ma, Mb, Mm, Mo, Mt, Ms, Mr, Rl)
+     - 2.22
+     - 1.67
+   * - Quad
+     - 1.87
+     - 1.39
+   * - Load sinks M1, M2
+     - 1.45
+     - 1.09
+   * - V-to-I devices
+     - 1.26
+     - 0.93
+   * - Output followers and their sources
+     - 0.99
+     - 0.74
+   * - Load resistors
+     - 0.55
+     - 0.41
+   * - FVF sinks Mf
+     - 0.19
+     - 0.14
+   * - CMFB, quad tail, bias block
+     - under 0.01
+     - under 0.01
+   * - All
+     - 3.84
+     - 2.69
+
+The first cut's split (design review, R17) put 4.7 mV in the sinks and 3.8 mV each in M6 and the level-shift sinks,
+9.5 mV in all. The sinks now carry 7 uA instead of 18 uA and the quad has twice the area. The level-shift devices no
+longer set M6's current, but the buffer's offset and the mismatch of the shift source against its sink move f, and
+f reaches the output through the V-to-I device's output conductance: that group is now as large as M6. M6 keeps
+14.5 um2, because larger M6 devices put enough gate capacitance on the quad gates to take the FVF loop under 45
+deg (failures below). With every device mismatched the feedthrough bench gives 10.3 %FS as mean plus 3 sigma on the
+schematic and 12.4 %FS extracted, against 20.2 %FS in the first cut. No group reaches 3 %FS by size alone: the quad
+and M6 would need about ten times their area, which the gates' capacitance and the FVF loop don't allow, and larger
+buffer devices load the FVF node in the same way. An offset-storing mode at wake is the step after the
+specification is built.
+
+Wake-up
+-------
+
+pd falls, iref reaches the stacked diodes and vbn, vbc, vbs, vbp and vbq come up in 20 to 40 ns; the X and Y
+replicas, at full size, settle vxcm and vycm with 100 fF of lane load on each within 30 ns of vbn. The slowest part
+is the FVF node of the adder whose V-to-I device carries the least current (1.5 uA at X = +200 mV): while fs is high
+(six clocks from the controller), 4 p-units more charge each f node. The extracted circuit gives 92 to 152 ns
+(slowest at ss_cold). It is slower than the schematic because the bias lines carry their wiring: the vbq line (the
+shift sources' gate) alone cost 38 ns at ss_cold until its diode current was doubled and its routes were kept away
+from fs's inverter and the pd lines. vcmr overshoots to 0.6 to 0.74 V for 20 to 35 ns after the edge, before the
+edge replica's gate has charged, so a load node passes 0.35 V briefly (wake_load_max_v, up to 0.41 V extracted at
+ss_cold); this is open (design review, R23).
 
 Device characterisation
 -----------------------
 
 Output of ``make char`` (char/char_mos.py), single devices, copied here.
 
-sg13_lv at |Vds| = 0.6 V, one finger: n L 1 um at W 7 um, n L 2 um at W 4 um, n L 3 um at W 5.2 um, p L 0.5 um at W 4 um, p L 1 um at W 5.2 um. Vt and K (Id = K (Vgs - Vt)^2, K per square) come from the line through the steepest segment of sqrt(Id) against Vgs; Vdsat is the PSP op variable vdss at 0.3 / 1 / 3 uA per square.
+sg13_lv at a Vds of 0.6 V in magnitude, one finger: n L 1 um at W 7 um, n L 2 um at W 4 um, n L 3 um at W 5.2 um, p L 0.5 um at W 4 um, p L 1 um at W 5.2 um. Vt and K (Id = K (Vgs - Vt)^2, K per square) come from the line through the steepest segment of sqrt(Id) against Vgs; Vdsat is the PSP op variable vdss at 0.3 / 1 / 3 uA per square.
 
 .. list-table:: Threshold and K per square
    :header-rows: 1
@@ -160,85 +357,70 @@ sg13_lv at |Vds| = 0.6 V, one finger: n L 1 um at W 7 um, n L 2 um at W 4 um, n 
 
 M6 is nMOS W 5.2 um L 3 um at 6 uA, diode-connected, source 0.18 V over the bulk. The follower is pMOS W 40 um L 0.3 um at 12 uA with its well on the source, so its gmb sees no signal: the gain from a 1 mV gate step matches gm/(gm + gds).
 
-Stack table
------------
+Design failures of the second step
+----------------------------------
 
-Worst Vds - Vdsat over the 9 x 9 grid from the transfer bench, in mV. The architecture asks 50 mV everywhere.
+**A replica split into fingers no longer matched its device.** To save power the V-to-I and M6 replicas were drawn
+at two thirds, as narrower single devices and then as two of three fingers. Both moved vxcm and vycm enough to take
+the V-to-I margin at ss_hot to -4 mV and the nonlinearity to 5 %FS (transfer at the five corners): the kit's
+threshold depends on the finger width. Fix: the replicas are exact copies of Mv and M6, finger for finger.
 
-.. list-table:: Vds - Vdsat, worst over the grid (mV)
-   :header-rows: 1
+**n mirrors ran 13 to 31% high.** A 4/2 um nMOS at 0.75 V of Vds carried 31% more than its diode at 0.25 V, and a
+2/4 um one 13% (device sweep at the five corners); the pMOS units were within 1%. Fix: the iref diode is stacked,
+and the upper diode (vbc) cascodes every n mirror whose drain sits far from the diode's Vds.
 
-   * - Device
-     - ss_cold
-     - ss_hot
-     - tt
-     - ff_cold
-     - ff_hot
-   * - Quad tail
-     - 98
-     - 58
-     - 228
-     - 389
-     - 361
-   * - Quad devices
-     - 242
-     - 205
-     - 196
-     - 173
-     - 128
-   * - V-to-I devices (X path)
-     - 102
-     - 76
-     - 273
-     - 464
-     - 452
-   * - FVF followers M6
-     - 196
-     - 99
-     - 97
-     - 55
-     - -68
-   * - Level-shift sinks
-     - 122
-     - 14
-     - 51
-     - 48
-     - -57
-   * - Load sinks
-     - 17
-     - 8
-     - 24
-     - 38
-     - 15
-   * - Output followers
-     - 468
-     - 406
-     - 418
-     - 403
-     - 326
+**A lone nMOS switch starved iref at ss_cold.** With the stacked diodes the iref pin sits at 0.56 to 0.74 V, and a
+4/0.13 um nMOS switch with 0.52 V of gate drive passed too little: full scale fell to 25 mV at ss_cold. Fix: an
+nMOS and a pMOS switch in parallel. A 1/1 um nMOS, tried against leakage, failed the same way.
 
-The tail, the quad, the V-to-I devices and M6 close at both 1.08 V corners. The level-shift sinks close at
-ss_cold but have 14 mV at ss_hot, where Mf's gate (their drain) is lowest. The load sinks do not close anywhere:
-the model puts Vdsat of any weak-inversion nMOS at 0.11 to 0.15 V, and the lowest load node at full scale sits only
-8 to 38 mV above it. Its measured cost was 0.2 to 0.3% load nonlinearity in the load block's own sweep, and the
-row stays open. At ff_hot M6 is in triode at the highest gate (see the failures below); the nonlinearity there is
-the best of all corners.
+**A pMOS switch in the vbp feed broke ss_cold.** Put there to cut 30 nA of leakage asleep, its source sat at vbp
+(0.58 V at ss_cold), so it throttled the feed and every pMOS current (full scale 87 mV, nonlinearity 38%). It was
+removed; the buffer tails got a switched source instead, and power-down is 0.22 uA at ff_hot.
 
-With the X pairs of the architecture, the on-side pair device needs its drain (the FVF node) at least Vdsat below
-its source, which leaves the FVF node at most about 0.53 V at ss_cold, 1.08 V. The level-shifted FVF node needs
-0.47 V or more at the lowest current. The window is 60 mV before the FVF node's own swing of 50 to 100 mV with the
-current, so we took the fallback: without a pair tail the V-to-I device allows the FVF node up to about 0.68 V.
+**The FVF loop fell to 24 deg.** With the larger quad (10 um2) and M6 (37 um2) on the gates and the buffer in the
+level shift, the adder loop's second pole came down to its crossing (adder_loop at tt). Smaller M6 (14.5 um2), a
+shorter Mf (14/0.5 um, a quarter of the gate capacitance) and Cf of 64 fF gave 48 to 53 deg. A larger bypass Cl made
+it worse again (44 deg), as in the first cut.
 
-Input common modes
-------------------
+**The level shift tracked the wrong way at the crossings.** A shift reference of rhigh (to save length) moves 25%
+with the resistor corner against rppd's 10% in Rl, so at ss MOS with bcs resistors the shift grew and the V-to-I
+devices went 25 mV into triode (nonlinearity 3.2 %FS). Fix: Rv is rppd like Rl, so only vdd and Vtn move the shift.
 
-The X and Y drivers must centre their inputs on the macro's vxcm and vycm. Over the five corners vxcm ranges from
-0.52 V (ss_cold) to 0.85 V (ff_hot) and vycm from 0.55 to 0.60 V (operating point at X = Y = 0). That spread is the
-point of having them: fixed common modes would move the adder current by 0.5 to 1.8 times and M6's drain margin by
-twice the threshold spread.
+**The low-current FVF node took 150 ns to charge on wake.** At X = +200 mV one V-to-I device carries 1.5 uA, and
+its f node (about 0.2 pF) charged at 7 mV/ns after the references came up; wake at ss_cold was 250 ns. Fix: the fs
+boost. Four clocks of fs came too early (the references were still rising), eight too long (the f nodes then settle
+back slowly); six gave the best wake at every corner.
 
-Design failures
----------------
+**vycm held at vdd asleep made the wake slower.** So that vycm would not start from zero, a pull-up held it at vdd
+asleep. The M6 gates then started high and their Cgd kicked the f nodes below ground; wake at ss_cold went from
+174 to 242 ns. Removed.
+
+**The f-node buffer ran unbalanced (design review, R18).** It sourced the shift current itself, so one side of its
+pair carried 5 to 15 times the other, and its offset followed rppd and mismatch (f sigma 28 to 49 mV; 8.9 %FS
+nonlinearity in one seed at a crossing). Fix: the shift current has its own source on vbq, a cascoded copy of the
+shift reference, and the pair is equal.
+
+**A stale top cell in the layout.** The top script loaded the previous run's notch_quad.mag and placed a second set
+of leaves over the first; the own rule script found it as 39 M2.e and 6 M3.e violations. Fix: the script deletes
+the old cell first.
+
+**Dummy strips left open.** The via procedure of nq_load stepped by two strips, so every other dummy strip was
+unconnected; LVS found it. Fix: one call a strip.
+
+**Magic writes rppd without EXTBlock.** The kit's LVS then finds no resistor. layout/gds_post.py adds the layer
+around every rppd body of every GDS that the build writes (its tests are in tests/test_gds_post.py).
+
+**Kit generator traps met in the layout.** With ``conn_gates 1`` at L of 0.42 um or more the Metal2 gate bar sits
+0.15 um from the source and drain strips; with it off, gate pads under L of about 0.72 um are below the Metal2
+minimum area. The 0.5/0.13 um devices get source and drain Metal2 0.12 um from the gate pad. Magic's own DRC flags
+the TopMetal1 tab of each MIM (MIM.e) that the kit's KLayout deck passes; signoff judges with the deck.
+
+**The burst bench took 23 minutes on the extracted circuit.** The extracted netlist has about 2,000 elements and
+1,800 coupling capacitors. With ngspice's KLU solver (``klu`` in the configurations' options) it took 3.5 minutes
+at ff_hot, with the same figures to the printed digit.
+
+Design failures of the first cut
+--------------------------------
 
 **M6 in triode at every corner with the plain FVF.** First prototype at tt: M6 Vds - Vdsat was -54 mV with Mf's
 gate on M6's drain. Cause: sg13_lv nMOS thresholds are 0.12 to 0.28 V, not the 0.45 V that the architecture
@@ -325,7 +507,7 @@ the largest swing. A vcmr from a vdd divider of rhigh fixed the crossing (0.320 
 1.08 V until the sinks left saturation at ss_hot (nonlinearity 3.7%), so it was not kept. Recorded in
 doc/crossings.md and listed in signoff/pending, with the 3.59% nonlinearity at the ss, bcs, 85 C crossing.
 
-**Output offset (open).** The feedthrough bench's 30 samples at tt give an output offset of 9.5 mV sigma, 6.5% of
+**Output offset (first cut).** The feedthrough bench's 30 samples at tt give an output offset of 9.5 mV sigma, 6.5% of
 full scale. A quad gate offset reaches the output with the gain gm(quad) RL, about 2.5, and most of it comes from
 M6, the V-to-I devices and the level shift. The specification sets no limit on it, but the product is to hold 3%
 untrimmed, so the project keeps an output_offset row and lists it.

@@ -1,9 +1,11 @@
 Design review
 =============
 
-The notch-quad architecture was reviewed twice by reading, before any circuit was drawn. Each finding below is a
-failing case found in that review, with its severity, the fix that the design took, and the test or run that shows
-it now. Figures come from the sign-off configuration's benches on the schematic unless a row says otherwise.
+The notch-quad architecture was reviewed twice by reading before any circuit was drawn, the first cut once more
+by reading and by splitting its offset, and the closed circuit a fourth time, while its leaves were being drawn. Each
+finding below is a failing case, with its severity, the fix that the design took or the reason for none, and the
+test or run that shows it. The first two tables give the figures of their time on the schematic; the later
+sections say where their figures come from.
 
 First review
 ------------
@@ -161,7 +163,7 @@ shift), and the second design step that answers them is described in the design 
      - ``make xcm-tolerance``: full scale moves -1.6/+1.7% at tt and -1.8/+1.9% at ss_cold for the X common mode
        15 mV low/high, and -0.06/-0.07% for vdd 10 mV low (met; tolerance in the datasheet).
    * - R15
-     - Asleep, vxcm floated toward vdd - |Vtp| and vycm decayed; the benches drove the inputs from ideal E sources.
+     - Asleep, vxcm floated toward vdd less the pMOS threshold and vycm decayed; the benches drove the inputs from ideal E sources.
      - High
      - Both replicas at full size (3.75 uA), so they settle within 30 ns of vbn on wake. The fixture's lane drivers
        are MOS followers with a 100 fF MIM on each reference pin; the burst bench has a 2.5 us sleep before its last

@@ -24,8 +24,12 @@ XM1 x g y y sg13_lv_nmos w=1u l=1u ng=1 m=1
 """
 
 
+def pins(*items):
+    return [("pin", name, number) for name, number in items]
+
+
 def test_cut_moves_pins_and_adds_sources():
-    cut = lb.cut_netlist(NETLIST, [("amp", "gb", [("xm1", 2), ("xm2", 2)])])
+    cut, path = lb.cut_netlist(NETLIST, [[("amp", "gb", pins(("xm1", 2), ("xm2", 2)))]])
     lines = cut.splitlines()
     assert "XM1 d gb vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1" in lines
     assert "XM2 d2 gb vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1" in lines
@@ -33,31 +37,76 @@ def test_cut_moves_pins_and_adds_sources():
     ends = lines.index(".ends amp")
     assert lines[ends - 2:ends] == ["vbrk_gb gb g dc 0 ac 0", "ibrk_gb 0 gb dc 0 ac 0"]
     assert "XM1 x g y y sg13_lv_nmos w=1u l=1u ng=1 m=1" in lines
+    assert path == ""
 
 
 @pytest.mark.parametrize(
     "breaks",
     [
-        [("nosub", "gb", [("xm1", 2)])],
-        [("amp", "gb", [("xm9", 2)])],
-        [("amp", "gb", [("xm1", 2), ("xm1", 1)])],
-        [("amp", "gb", [("xm1", 7)])],
-        [("amp", "d2", [("xm1", 2)])],
+        [[("nosub", "gb", pins(("xm1", 2)))]],
+        [[("amp", "gb", pins(("xm9", 2)))]],
+        [[("amp", "gb", pins(("xm1", 2), ("xm1", 1)))]],
+        [[("amp", "gb", pins(("xm1", 7)))]],
+        [[("amp", "d2", pins(("xm1", 2)))]],
+        [[("amp", "gb", [("gates", "nonet")])]],
     ],
-    ids=["no subckt", "no instance", "two nets", "pin past the nodes", "node exists"],
+    ids=["no subckt", "no instance", "two nets", "pin past the nodes", "node exists", "no gate on the net"],
 )
 def test_cut_refuses(breaks):
     with pytest.raises(lb.LoopError):
         lb.cut_netlist(NETLIST, breaks)
 
 
+def test_cut_by_gates_on_a_net_moves_only_gates():
+    cut, _ = lb.cut_netlist(NETLIST, [[("amp", "gb", [("gates", "g")])]])
+    lines = cut.splitlines()
+    assert "XM1 d gb vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1" in lines
+    assert "XM2 d2 gb vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1" in lines
+    assert "XR1 d g vss rppd w=1u l=10u m=1 b=0" in lines
+
+
+TOP = """* drawn top, flat
+.subckt top a b
+X1 d g vss vss sg13_lv_nmos w=1u l=1u
+X2 d2 g vss vss sg13_lv_nmos w=1u l=1u
+.ends top
+"""
+PARENT = """.subckt top a b
+xamp vdd vss a b amp
+.ends top
+"""
+
+
+def test_first_alternative_found_is_cut_and_its_path_given():
+    breaks = [[("amp", "gb", pins(("xm1", 2), ("xm2", 2))), ("top", "gb", [("gates", "g")])]]
+    cut, path = lb.cut_netlist(NETLIST, breaks, PARENT)
+    assert "XM1 d gb vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1" in cut.splitlines()
+    assert path == "xamp."
+    cut, path = lb.cut_netlist(TOP, breaks, PARENT)
+    assert "X1 d gb vss vss sg13_lv_nmos w=1u l=1u" in cut.splitlines()
+    assert path == ""
+
+
 def test_breaks_parsed_and_required():
     deck = "* t\n*@break nq_load sb XM1:2 XM2:2\n"
-    assert lb.parse_breaks(deck) == [("nq_load", "sb", [("xm1", 2), ("xm2", 2)])]
+    assert lb.parse_breaks(deck) == [[("nq_load", "sb", pins(("xm1", 2), ("xm2", 2)))]]
+    deck = "* t\n*@break nq_load sb XM1:2 || notch_quad sb gates@xload_vsink\n"
+    assert lb.parse_breaks(deck) == [[("nq_load", "sb", pins(("xm1", 2))),
+                                      ("notch_quad", "sb", [("gates", "xload_vsink")])]]
     with pytest.raises(lb.LoopError):
         lb.parse_breaks("* t\nr1 a 0 1k\n")
     with pytest.raises(lb.LoopError):
         lb.parse_breaks("* t\n*@break nq_load sb XM1\n")
+    with pytest.raises(lb.LoopError):
+        lb.parse_breaks("* t\n*@break nq_load sb gates@\n")
+
+
+def test_deck_copy_of_a_netlist_subcircuit_is_dropped():
+    body = "* deck\n.subckt amp vdd vss a b\nXM1 a a vss vss sg13_lv_nmos w=1u l=1u\n.ends\nv1 a 0 1\n"
+    out = lb.drop_defined(body, NETLIST)
+    assert ".subckt amp" not in out and "v1 a 0 1" in out
+    with pytest.raises(lb.LoopError):
+        lb.drop_defined("* deck\n.subckt amp a\nr1 a 0 1\n", NETLIST)
 
 
 def unilateral(frequency, gain, z_forward, z_return):
