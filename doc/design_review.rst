@@ -168,20 +168,22 @@ shift), and the second design step that answers them is described in the design 
      - Both replicas at full size (3.75 uA), so they settle within 30 ns of vbn on wake. The fixture's lane drivers
        are MOS followers with a 100 fF MIM on each reference pin; the burst bench has a 2.5 us sleep before its last
        burst. Holding vycm at vdd asleep was tried and made the wake slower (design notes).
-     - wake at the five corners with the MOS drivers: 104 to 126 ns; burst at every corner within 1.0 %FS (met).
+     - wake at the five corners with the MOS drivers: 92 to 152 ns on the extracted circuit; burst at every corner
+       within 1.0 %FS (met).
    * - R16
      - The quad tail reached the loads before the sink line, and the load nodes rose to 0.36 to 0.61 V on wake.
      - Medium
      - The sinks now carry a small share of the quad current, and the vbp line and the FVF nodes come up faster
        (smaller p-units, a boost into each FVF node while fs is high for six clocks).
-     - wake prints wake_load_max_v: 0.33 to 0.37 V over the corners, from a brief vcmr overshoot (R23, open).
+     - wake prints wake_load_max_v: 0.31 to 0.41 V over the corners on the extracted circuit, from a short vcmr
+       overshoot (R23, open).
    * - R17
      - Output offset 9.5 mV sigma, 20.2 %FS as mean plus 3 sigma.
      - High
      - Sinks' current share cut from 72 to 35%, quad at 10 um2, M6 at 14.5 um2, the level-shift devices out of
        M6's current; the split by group is in the design notes (``tools/offset_split.sh``).
-     - feedthrough, 30 samples at tt: 3.83 mV sigma, 10.3 %FS (half the earlier figure); output_offset stays at
-       3 %FS and listed, as sizing alone cannot reach it.
+     - feedthrough, 30 samples at tt: 3.8 mV sigma, 10.3 %FS on the schematic and 12.4 %FS extracted (about half
+       the earlier figure); output_offset stays at 3 %FS and listed, as sizing alone cannot reach it.
 
 Fourth review
 -------------

@@ -1,4 +1,4 @@
-# Layout helpers for the notch-quad leaves (Magic with the kit's rc file)
+# Layout procedures for the notch-quad leaves (Magic with the kit's rc file)
 # Lengths are in um and are snapped to the kit's 5 nm grid.
 
 namespace eval nq {
