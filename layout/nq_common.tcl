@@ -68,3 +68,19 @@ proc nq::port {name index layer x1 y1 x2 y2} {
     magic::port make $index
     select clear
 }
+
+# Lines between via centres, ending half a width beyond them but not beyond the cell's edges (the leaf's globals
+# wt, x_w, x_e, y_s and y_n)
+proc nq::hline {layer x1 x2 y} {
+    global wt x_w x_e
+    set a [expr {max($x_w, min($x1, $x2) - $wt / 2)}]
+    set b [expr {min($x_e, max($x1, $x2) + $wt / 2)}]
+    nq::rect $layer $a [expr {$y - $wt / 2}] $b [expr {$y + $wt / 2}]
+}
+
+proc nq::vline {layer x y1 y2} {
+    global wt y_s y_n
+    set a [expr {max($y_s, min($y1, $y2) - $wt / 2)}]
+    set b [expr {min($y_n, max($y1, $y2) + $wt / 2)}]
+    nq::rect $layer [expr {$x - $wt / 2}] $a [expr {$x + $wt / 2}] $b
+}

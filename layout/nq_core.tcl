@@ -90,19 +90,6 @@ proc gbar {xc l nf y x1 x2 {m2 0}} {
     }
 }
 
-# Lines between via centres, ending half a width beyond them but not beyond the cell's edges
-proc hline {layer x1 x2 y} {
-    global wt x_w x_e
-    set a [expr {max($x_w, min($x1, $x2) - $wt / 2)}]
-    set b [expr {min($x_e, max($x1, $x2) + $wt / 2)}]
-    nq::rect $layer $a [expr {$y - $wt / 2}] $b [expr {$y + $wt / 2}]
-}
-proc vline {layer x y1 y2} {
-    global wt y_s y_n
-    set a [expr {max($y_s, min($y1, $y2) - $wt / 2)}]
-    set b [expr {min($y_n, max($y1, $y2) + $wt / 2)}]
-    nq::rect $layer [expr {$x - $wt / 2}] $a [expr {$x + $wt / 2}] $b
-}
 
 # Finger widths, and gates joined by the generator only where its gate bar keeps clear of the strips (L < 0.42)
 foreach d {q t s} {
@@ -176,7 +163,7 @@ set qse [send $q_wf $q_l]
 for {set r 0} {$r < 4} {incr r} {
     set y [rowy $r]
     # vs track, ring taps and trunks at both ends
-    hline m3 [expr {-$xq}] $xq $y
+    nq::hline m3 [expr {-$xq}] $xq $y
     foreach x [list [expr {-$xq}] $xq] { nq::stack $x $y 1 4 0.2 0.2 }
     for {set c 0} {$c < 4} {incr c} {
         set x [colx $c]
@@ -193,7 +180,7 @@ for {set r 0} {$r < 4} {incr r} {
         }
     }
 }
-foreach x [list [expr {-$xq}] $xq] { vline m4 $x [rowy 0] [rowy 3] }
+foreach x [list [expr {-$xq}] $xq] { nq::vline m4 $x [rowy 0] [rowy 3] }
 
 # outputs: row 2 outp above its centre, row 1 outp below (point symmetry); the lines north run over the dummy
 # columns, away from the gate lines
@@ -202,9 +189,9 @@ set yo(1,n) [expr {[rowy 1] + $q_t}] ; set yo(1,p) [expr {[rowy 1] - $q_t}]
 foreach {r c o} {2 1 p 2 2 n 1 1 n 1 2 p} {
     taps [colx $c] $q_l $q_nf [dpar $c] $yo($r,$o)
 }
-foreach key [array names yo] { hline m3 [colx 0] [colx 3] $yo($key) }
+foreach key [array names yo] { nq::hline m3 [colx 0] [colx 3] $yo($key) }
 foreach {o x} [list p [colx 0] n [colx 3]] {
-    vline m4 $x $yo(1,p) [expr {$y_n - $pad / 2}]
+    nq::vline m4 $x $yo(1,p) [expr {$y_n - $pad / 2}]
     nq::crect via3 $x $yo(2,$o) 0.2 0.2
     nq::crect via3 $x $yo(1,$o) 0.2 0.2
     nq::stack $x [expr {$y_n - $pad / 2}] 3 4
@@ -218,7 +205,7 @@ foreach {name r c side} {g1 2 1 -1 g2 2 2 1 g3 1 2 -1 g4 1 1 1} {
     set xg [expr {$xc + $side * $g_d}]
     gbar $xc $q_l $q_nf $y [expr {$xg - $wt / 2}] [expr {$xg + $wt / 2}]
     nq::crect via3 $xg $y 0.2 0.2
-    vline m4 $xg [expr {$y_s + $pad / 2}] $ytop
+    nq::vline m4 $xg [expr {$y_s + $pad / 2}] $ytop
     nq::stack $xg [expr {$y_s + $pad / 2}] 3 4
     set gx($name) $xg
 }
@@ -232,26 +219,26 @@ foreach x [list $xta [expr {-$xta}]] {
     taps $x $t_l $t_nf 0 [expr {-$t_t}]
 }
 set xnt [sx $xta $t_l $t_nf [expr {$t_nf - 1 + $t_nf % 2}]]
-hline m3 [sx $xsw $s_l $s_nf 0] $xnt $t_t
-hline m3 [expr {-$xnt}] [expr {-[sx $xta $t_l $t_nf 0]}] $t_t
-hline m3 $x_w [sx $xsw $s_l $s_nf [expr {$s_nf - 1 + $s_nf % 2}]] [expr {-$t_t}]
-hline m3 [sx $xta $t_l $t_nf 0] [expr {-$xq}] [expr {-$t_t}]
-hline m3 $xq [expr {-[sx $xta $t_l $t_nf 0]}] [expr {-$t_t}]
+nq::hline m3 [sx $xsw $s_l $s_nf 0] $xnt $t_t
+nq::hline m3 [expr {-$xnt}] [expr {-[sx $xta $t_l $t_nf 0]}] $t_t
+nq::hline m3 $x_w [sx $xsw $s_l $s_nf [expr {$s_nf - 1 + $s_nf % 2}]] [expr {-$t_t}]
+nq::hline m3 [sx $xta $t_l $t_nf 0] [expr {-$xq}] [expr {-$t_t}]
+nq::hline m3 $xq [expr {-[sx $xta $t_l $t_nf 0]}] [expr {-$t_t}]
 foreach x [list [expr {-$xq}] $xq] { nq::crect via3 $x [expr {-$t_t}] 0.2 0.2 }
 
 # vdd: switch sources and left ring on the west track; right ring through Metal5, below the tail tracks
 nq::stack $xl [expr {-$t_t}] 1 3
 set yv [expr {-$t_t - $v_y}]
 foreach x [list [expr {-$xr}] $xr] { nq::stack $x $yv 1 5 }
-hline m5 [expr {-$xr}] $xr $yv
+nq::hline m5 [expr {-$xr}] $xr $yv
 
 # nt and vbp cross the quad on Metal5 over the centres of rows 1 and 2, between their output tracks
 foreach x [list $xnt [expr {-$xnt}]] {
     nq::crect via3 $x $t_t 0.2 0.2
-    vline m4 $x $t_t [rowy 1]
+    nq::vline m4 $x $t_t [rowy 1]
     nq::crect via4 $x [rowy 1] 0.2 0.2
 }
-hline m5 $xnt [expr {-$xnt}] [rowy 1]
+nq::hline m5 $xnt [expr {-$xnt}] [rowy 1]
 
 # vbp: gate bars of both halves, port on the east edge
 set ytg [expr {[gate_y $t_wf] + $t_g}]
@@ -260,10 +247,10 @@ gbar $xta $t_l $t_nf $ytg $xvb $xvb 1
 gbar [expr {-$xta}] $t_l $t_nf $ytg [expr {-$xvb}] $x_e 1
 foreach x [list $xvb [expr {-$xvb}]] {
     nq::crect via3 $x $ytg 0.2 0.2
-    vline m4 $x $ytg [rowy 2]
+    nq::vline m4 $x $ytg [rowy 2]
     nq::crect via4 $x [rowy 2] 0.2 0.2
 }
-hline m5 $xvb [expr {-$xvb}] [rowy 2]
+nq::hline m5 $xvb [expr {-$xvb}] [rowy 2]
 
 # pd: switch gate bar to the west edge
 set ysg [gate_y $s_wf]
@@ -272,7 +259,7 @@ gbar $xsw $s_l $s_nf $ysg $x_w $x_w 1
 # vss: tap ring to the south edge at its south-east corner
 set xvs [expr {$xp - 1.0}]
 nq::stack $xvs [expr {-$yp}] 1 3
-vline m3 $xvs $y_s [expr {-$yp}]
+nq::vline m3 $xvs $y_s [expr {-$yp}]
 
 # --- ports, in the schematic's order ---
 set P [list \

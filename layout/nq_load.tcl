@@ -90,19 +90,6 @@ proc via {k x y} { nq::crect via$k $x $y 0.2 0.2 }
 proc taps {name k0 k1 y} {
     for {set k $k0} {$k <= $k1} {incr k 2} { via 2 [sx $name $k] $y }
 }
-# Lines between via centres, ending half a width beyond them but not beyond the cell's edges
-proc hline {layer x1 x2 y} {
-    global wt x_w x_e
-    set a [expr {max($x_w, min($x1, $x2) - $wt / 2)}]
-    set b [expr {min($x_e, max($x1, $x2) + $wt / 2)}]
-    nq::rect $layer $a [expr {$y - $wt / 2}] $b [expr {$y + $wt / 2}]
-}
-proc vline {layer x y1 y2} {
-    global wt y_s y_n
-    set a [expr {max($y_s, min($y1, $y2) - $wt / 2)}]
-    set b [expr {min($y_n, max($y1, $y2) + $wt / 2)}]
-    nq::rect $layer [expr {$x - $wt / 2}] $a [expr {$x + $wt / 2}] $b
-}
 # Dummy gate joined to strip k on Metal2 at the top gate line (the gate pad and the strip's end)
 proc tie_gate {name j k} {
     set xs [sx $name $k]
@@ -256,21 +243,21 @@ set yB2 [expr {$y_hb - $tp}]
 # head i joined to a track at y: Via2 on the pad or a Metal2 stub to the track
 proc head {i yh y} {
     set x [rx $i]
-    if {$y != $yh} { vline m2 $x $yh $y }
+    if {$y != $yh} { nq::vline m2 $x $yh $y }
     via 2 $x $y
 }
 foreach {i j yt} [list 4 6 $yT1 3 5 $yT2] {
     head $i $y_ht $yt ; head $j $y_ht $yt
-    hline m3 [rx $i] [rx $j] $yt
+    nq::hline m3 [rx $i] [rx $j] $yt
 }
 foreach i {0 2 7 9} { head $i $y_ht $yT3 }
-hline m3 [expr {-$xsp}] $xsp $yT3
+nq::hline m3 [expr {-$xsp}] $xsp $yT3
 foreach {i j yb} [list 1 4 $yB1 8 5 $yB1 2 3 $yB2 7 6 $yB2] {
     head $i $y_hb $yb ; head $j $y_hb $yb
-    hline m3 [rx $i] [rx $j] $yb
+    nq::hline m3 [rx $i] [rx $j] $yb
 }
 # dummies: both heads on vss
-foreach i {0 9} { vline m2 [rx $i] $y_hb $y_ht }
+foreach i {0 9} { nq::vline m2 [rx $i] $y_hb $y_ht }
 # outp, outn: Metal4 from the north edge over segments 1 and 8, onto their top heads
 foreach x [list [expr {-$xo}] $xo] {
     nq::stack $x $y_ht 2 4
@@ -289,17 +276,17 @@ taps K 2 2 $yKp ; taps K 8 8 $yKp
 taps K 4 6 $yKn
 tie_gate K 0 0
 tie_gate K 9 10
-hline m3 [expr {-$xSr}] $xSr $yKv
+nq::hline m3 [expr {-$xSr}] $xSr $yKv
 foreach x [list [expr {-$xSr}] $xSr] { nq::stack $x $yKv 1 3 }
 foreach x [list [expr {-$xsp}] $xsp] { via 3 $x $yKv }
 set xk [expr {max([sx K 8], $xo)}]
-hline m3 [expr {-$xk}] $xk $yKp
-hline m3 [expr {-$xk}] $xk $yKn
+nq::hline m3 [expr {-$xk}] $xk $yKp
+nq::hline m3 [expr {-$xk}] $xk $yKn
 via 3 [expr {-$xo}] $yKp
 via 3 $xo $yKn
 # vsink: gate bar over fingers 1 to 8, onto both bottom plates and down the axis
 set yKg [gy K 1]
-hline m3 [fx K 1] [fx K 8] $yKg
+nq::hline m3 [fx K 1] [fx K 8] $yKg
 for {set j 1} {$j <= 8} {incr j} { via 2 [fx K $j] $yKg }
 foreach x [list [expr {-$xcp}] $xcp] {
     nq::stack $x $yKg 3 5
@@ -325,20 +312,20 @@ taps M 0 0 $yNm
 foreach d {ND1 ND2} { taps $d 0 0 $yNv ; taps $d 1 1 $yNv ; tie_gate $d 0 0 }
 taps Z 0 0 $yNv
 taps Z 1 1 $yNs
-hline m3 $xNw $xNe $yNv
+nq::hline m3 $xNw $xNe $yNv
 foreach x [list $xNw $xNe] { nq::stack $x $yNv 1 3 }
-hline m3 [sx Z 1] [sx M 2] $yNs
+nq::hline m3 [sx Z 1] [sx M 2] $yNs
 via 3 0 $yNs
 # mirror gates and drain M9 (vmir)
 set yNg [gy M 1]
-hline m3 [sx M 0] [fx M 1] $yNg
+nq::hline m3 [sx M 0] [fx M 1] $yNg
 foreach j {0 1} { via 2 [fx M $j] $yNg }
 set xvm [sx M 0]
 nq::crect m3 $xvm $yNm 0.4 0.4
 # pd: M11 gate to the west edge
 set yZg [gbar2 Z]
 via 2 [fx Z 0] $yZg
-hline m3 $x_w [fx Z 0] $yZg
+nq::hline m3 $x_w [fx Z 0] $yZg
 
 # --- P1: sense pairs ---
 # west: strip 0 vmir (M5), 1 tpa, 2 vsink (M6); east mirrored: strip 2 vmir (M7), 0 vsink (M8)
@@ -353,22 +340,22 @@ foreach {w s} {a -1 b 1} {
     taps S$w $kv $kv $yPs
     foreach d [list SD${w}1 SD${w}2] { taps $d 0 0 $yPt ; taps $d 1 1 $yPt ; tie_gate $d 0 [expr {$s < 0 ? 0 : 1}] }
     lassign $xP1($w) a b
-    hline m3 $a $b $yPt
+    nq::hline m3 $a $b $yPt
     foreach x [list $a $b] { nq::stack $x $yPt 1 3 }
 }
-hline m3 [sx Sa 0] [sx Sb 2] $yPm
-hline m3 [sx Sa 2] [sx Sb 0] $yPs
+nq::hline m3 [sx Sa 0] [sx Sb 2] $yPm
+nq::hline m3 [sx Sa 2] [sx Sb 0] $yPs
 # gates: M5, M7 (outer fingers) from their top pads to the outp, outn lines; M6, M8 on the vcmr track below
 set yPg [gy Sa 1]
 set yPc [gy Sa -1]
 foreach {w j x} [list a 0 [expr {-$xo}] b 1 $xo] {
     via 2 [fx S$w $j] $yPg
-    hline m3 [fx S$w $j] $x $yPg
+    nq::hline m3 [fx S$w $j] $x $yPg
     via 3 $x $yPg
 }
 via 2 [fx Sa 1] $yPc
 via 2 [fx Sb 0] $yPc
-hline m3 $x_w [fx Sb 0] $yPc
+nq::hline m3 $x_w [fx Sb 0] $yPc
 
 # --- P2: sources and tails ---
 # west devices have their sources on even strips, east ones on odd strips
@@ -384,10 +371,10 @@ foreach {d s} {F12 -1 T3 -1 T4 1 F16 1} {
     set yQg [gbar2 $d]
     via 2 [fx $d [expr {($nf - 1) / 2}]] $yQg
 }
-hline m3 $x_w $xP2r $yQv
+nq::hline m3 $x_w $xP2r $yQv
 foreach x [list [expr {-$xP2r}] $xP2r] { nq::stack $x $yQv 1 3 }
-foreach d {F12 T3 T4 F16} { hline m3 {*}$xd($d) $yQd }
-hline m3 $x_w [fx F16 4] $yQg
+foreach d {F12 T3 T4 F16} { nq::hline m3 {*}$xd($d) $yQd }
+nq::hline m3 $x_w [fx F16 4] $yQg
 
 # --- F: followers ---
 # strips 0 2 4 on vop (source and well), 1 3 on vss
@@ -399,9 +386,9 @@ foreach {d s} {O20 -1 O21 1} {
     taps $d 1 3 $yOd
     set a [expr {$x - $xOr}]
     set b [expr {$x + $xOr}]
-    hline m3 $a $b $yOs
+    nq::hline m3 $a $b $yOs
     foreach r [list $a $b] { nq::stack $r $yOs 1 3 }
-    hline m3 [expr {$s * $xsp}] [sx $d [expr {$s < 0 ? 3 : 1}]] $yOd
+    nq::hline m3 [expr {$s * $xsp}] [sx $d [expr {$s < 0 ? 3 : 1}]] $yOd
     via 3 [expr {$s * $xsp}] $yOd
     via 3 [expr {$s * $xvo}] $yOs
     # gate: the generator's bar, under the outp or outn line's end
@@ -410,22 +397,22 @@ foreach {d s} {O20 -1 O21 1} {
 
 # --- Metal4 lines ---
 foreach s {-1 1} {
-    vline m4 [expr {$s * $xo}] $y_n [gy O20 1]
-    vline m4 [expr {$s * $xsp}] $yT3 $yOd
-    vline m4 [expr {$s * $xvo}] $yQd $y_s
+    nq::vline m4 [expr {$s * $xo}] $y_n [gy O20 1]
+    nq::vline m4 [expr {$s * $xsp}] $yT3 $yOd
+    nq::vline m4 [expr {$s * $xvo}] $yQd $y_s
     nq::stack [expr {$s * $xvo}] [expr {$y_s + $pad / 2}] 3 4
-    vline m4 [expr {$s * $xc}] $yTv $yPt
+    nq::vline m4 [expr {$s * $xc}] $yTv $yPt
     via 3 [expr {$s * $xc}] $yPt
-    vline m4 [expr {$s * -[sx T3 2]}] $yPt $yQd
+    nq::vline m4 [expr {$s * -[sx T3 2]}] $yPt $yQd
     via 3 [expr {$s * -[sx T3 2]}] $yPt
     via 3 [expr {$s * -[sx T3 2]}] $yQd
     via 3 [expr {$s * $xvo}] $yQd
 }
-vline m4 [expr {-$xsp}] $yOd $y_s
+nq::vline m4 [expr {-$xsp}] $yOd $y_s
 nq::stack [expr {-$xsp}] [expr {$y_s + $pad / 2}] 3 4
-vline m4 0 $yKg $yPs
+nq::vline m4 0 $yKg $yPs
 via 3 0 $yPs
-vline m4 $xvm $yNg $yPm
+nq::vline m4 $xvm $yNg $yPm
 foreach y [list $yNg $yNm $yPm] { via 3 $xvm $y }
 
 # --- ports, in the schematic's order ---
