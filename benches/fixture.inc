@@ -16,6 +16,8 @@ viref irefm iref 0
 * lane drivers: a unity-gain follower of kit MOS a reference, sensing vxcm and vycm with 100 fF on each pin
 * The signal sources of each bench sit on top of xcm and ycm, and every input has 1 kOhm. The followers run from
 * the bench supply, so vdd carries the macro's current alone.
+* 20 uA a follower: its output pole with the inputs' gates and 1 kOhm sits far above the 40 MHz of the X path, and
+* its input pair (4/0.5 um) keeps the follower's own offset to a few mV
 ild vddr nld 20u
 xld nld nld vss vss sg13_lv_nmos w=4u l=1u ng=1
 xcpx vxcm vss cap_cmim w=8.2e-6 l=8.2e-6 m=1

@@ -415,6 +415,26 @@ around every rppd body of every GDS that the build writes (its tests are in test
 minimum area. The 0.5/0.13 um devices get source and drain Metal2 0.12 um from the gate pad. Magic's own DRC flags
 the TopMetal1 tab of each MIM (MIM.e) that the kit's KLayout deck passes; signoff judges with the deck.
 
+**Active power at 194 uW.** With the boosted replicas, the f-node buffers and 11-unit followers, the supply bench
+gave 193.9 uW at tt against 200. Fix: followers at 9 p-units (11.25 uA), CMFB tails at 3, a one-unit buffer tail
+once the shift current had its own source: 166 uW (supply at tt, extracted). The bandwidth at ss_hot fell from
+about 52 to 43 MHz extracted; it is the figure with the least margin.
+
+**vcmr followed the resistor corner and temperature too far.** A stacked replica of W/L ratio 16 put vcmr 20 mV
+above the window's centre at ss_hot and 20 mV below at ff_cold (highest load node 0.354 V at ss_hot). Ratios of 8, 4
+and 2 lowered its temperature slope; an rppd drop fed only by p-units still moved vcmr with rppd, the wrong way,
+because full scale moves with RL too. Fix: ratio 2, and a share of Rh's current from the shift reference, whose
+drop over Rh does not follow rppd (transfer at the five corners and the four crossings).
+
+**The vbq line slowed the extracted wake to 194 ns.** On the extracted circuit the wake at ss_cold was 194 ns
+against 141 ns on the schematic. Removing the coupling capacitors line by line in the extracted deck showed vbq's
+wiring (its 8 fF to the fs inverter's output above all) as the cause, 38 ns of it. Fix: twice the current in the vbq
+diode, fsb on Metal5 away from vbq in the adders, and vbq between quiet columns in the top: 152 ns.
+
+**Rows of the extracted circuit were labelled as schematic.** The benches drove pd and fs through the kit's
+inverter cell, which has no layout here, and signoff then reported every row of those benches "on the schematic".
+Fix: the fixture's own inverter of two kit MOS (lane_inv).
+
 **The burst bench took 23 minutes on the extracted circuit.** The extracted netlist has about 2,000 elements and
 1,800 coupling capacitors. With ngspice's KLU solver (``klu`` in the configurations' options) it took 3.5 minutes
 at ff_hot, with the same figures to the printed digit.

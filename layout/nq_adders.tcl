@@ -582,13 +582,5 @@ foreach c [concat nq_adders_h nq_adders_c [array names G] nq_adders_rl nq_adders
     cellname delete $c
 }
 
-select top cell
-set bb [box values]
-puts [format "nq_adders %.3f x %.3f um, box %s" [expr {[lindex $bb 2] - [lindex $bb 0]}] \
-    [expr {[lindex $bb 3] - [lindex $bb 1]}] $bb]
-file mkdir $out
-cd $out
-save nq_adders
-gds nodatestamp yes
-gds write nq_adders.gds
+nq::write_cell nq_adders $out
 quit -noprompt

@@ -479,21 +479,7 @@ apart "Metal4 lines" $V4
 apart "Metal5 jogs" $H5
 
 # ports in the schematic's order
-set i 0
-foreach name {vdd vss iref pd vbp vbn vbs vbq vcmr vxcm vycm} {
-    set r [dict get $P $name]
-    nq::port $name [incr i] m3 {*}$r
-    lassign [lmap v $r {nq::snap $v}] a b c d
-    puts [format "port %-4s  x %8.3f .. %8.3f  y %8.3f .. %8.3f" $name $a $c $b $d]
-}
+nq::ports [concat {*}[lmap name {vdd vss iref pd vbp vbn vbs vbq vcmr vxcm vycm} {list $name [dict get $P $name]}]]
 
-select top cell
-set bb [box values]
-puts [format "nq_bias %.3f x %.3f um, box %s" [expr {[lindex $bb 2] - [lindex $bb 0]}] \
-    [expr {[lindex $bb 3] - [lindex $bb 1]}] $bb]
-file mkdir $out
-cd $out
-save nq_bias
-gds nodatestamp yes
-gds write nq_bias.gds
+nq::write_cell nq_bias $out
 quit -noprompt

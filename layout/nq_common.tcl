@@ -84,3 +84,27 @@ proc nq::vline {layer x y1 y2} {
     set b [expr {min($y_n, max($y1, $y2) + $wt / 2)}]
     nq::rect $layer [expr {$x - $wt / 2}] $a [expr {$x + $wt / 2}] $b
 }
+
+# Ports in order, from a list of name and {x1 y1 x2 y2} pairs, each a labelled Metal3 rectangle; printed for the log
+proc nq::ports {pairs} {
+    set i 0
+    foreach {name r} $pairs {
+        nq::port $name [incr i] m3 {*}$r
+        lassign [lmap v $r {nq::snap $v}] a b c d
+        puts [format "port %-4s  x %8.3f .. %8.3f  y %8.3f .. %8.3f" $name $a $c $b $d]
+    }
+}
+
+# Print the top cell's size, then save it and write its GDS (no date stamp, so rebuilds are equal) in folder out
+proc nq::write_cell {name out} {
+    select top cell
+    set bb [box values]
+    puts [format "%s %.3f x %.3f um, box %s" $name [expr {[lindex $bb 2] - [lindex $bb 0]}] \
+        [expr {[lindex $bb 3] - [lindex $bb 1]}] $bb]
+    file mkdir $out
+    cd $out
+    save $name
+    gds nodatestamp yes
+    gds write $name.gds
+}
+

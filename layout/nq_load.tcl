@@ -430,20 +430,7 @@ set P [list \
     vcmr [edge_w $yPc] \
     pd   [edge_w $yZg] \
 ]
-set i 0
-foreach {name r} $P {
-    nq::port $name [incr i] m3 {*}$r
-    lassign [lmap v $r {nq::snap $v}] a b c d
-    puts [format "port %-4s  x %8.3f .. %8.3f  y %8.3f .. %8.3f" $name $a $c $b $d]
-}
+nq::ports $P
 
-select top cell
-set bb [box values]
-puts [format "nq_load %.3f x %.3f um, box %s" [expr {[lindex $bb 2] - [lindex $bb 0]}] \
-    [expr {[lindex $bb 3] - [lindex $bb 1]}] $bb]
-file mkdir $out
-cd $out
-save nq_load
-gds nodatestamp yes
-gds write nq_load.gds
+nq::write_cell nq_load $out
 quit -noprompt
