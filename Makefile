@@ -6,9 +6,10 @@ CORNER ?= tt
 
 include mk/netlist.mk
 include mk/logic.mk
+include mk/flow.mk
 include mk/layout.mk
 
-.PHONY: all netlists schematics char test signoff ci burst crossings xcm-tolerance clean
+.PHONY: all netlists schematics char test signoff ci burst plots crossings xcm-tolerance clean
 
 all: netlists rtl
 
@@ -34,9 +35,12 @@ test: all
 bench-%: all
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
-# The main job: ten sleep-and-wake bursts of the whole circuit at typical
-burst: all
-	signoff sim $(CONFIG) burst --corner $(CORNER)
+# The main job: ten sleep-and-wake bursts of the whole circuit, printed as a table
+BURST_RUN := build/signoff/burst
+burst: all layout
+	rm -rf $(BURST_RUN)
+	signoff sim $(CONFIG) burst --corner $(CORNER) --out $(BURST_RUN)
+	$(PYTHON) tools/burst_table.py $(BURST_RUN)/spec/burst/$(CORNER)
 
 # Every configuration in signoff/ (the locked limits file is included by notch_quad.toml, not run alone)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
@@ -68,3 +72,20 @@ xcm-tolerance: all
 	signoff sim $(CONFIG) transfer --corner tt,ss_cold --at dxcm=-0.015,0,0.015 --out build/signoff/xcm_tolerance
 	signoff sim $(CONFIG) transfer --corner tt --at vdd=1.19 --out build/signoff/vdd_low_tt
 	signoff sim $(CONFIG) transfer --corner ss_cold --at vdd=1.07 --out build/signoff/vdd_low_ss_cold
+
+# Datasheet plots from bench runs on the extracted circuit (doc/*.png, committed)
+PLOT_RUN := build/signoff/plots
+PLOT_SPEC := $(PLOT_RUN)/spec
+PLOT := $(PYTHON) tools/plot_datasheet.py
+plots: all layout
+	rm -rf $(PLOT_RUN)
+	signoff sim $(CONFIG) transfer thd wake --corner tt,ss_cold --out $(PLOT_RUN)
+	signoff sim $(CONFIG) ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out $(PLOT_RUN).ac
+	$(PLOT) transfer doc/transfer_tt.png "DC transfer, tt, extracted" $(PLOT_SPEC)/transfer/tt/grid.dat
+	$(PLOT) spectrum doc/thd_tt.png "Output spectrum, X 1 MHz 400 mVpp, Y 150 mV, tt, extracted" \
+	  $(PLOT_SPEC)/thd/tt/thd.dat
+	$(PLOT) ac doc/ac.png "X to vop - von into 200 fF, extracted" \
+	  $(foreach c,tt ss_cold ss_hot ff_cold ff_hot,$(c)=$(PLOT_RUN).ac/spec/ac/$(c)/ac.dat)
+	$(PLOT) wake doc/wake.png "Wake at X = Y = +200 mV, pd falls at 100 ns, extracted" \
+	  tt=$(PLOT_SPEC)/wake/tt ss_cold=$(PLOT_SPEC)/wake/ss_cold
+	$(PYTHON) layout/plot.py build/layout/notch_quad.gds doc/layout.png

@@ -22,3 +22,11 @@ $(LOGIC_RTL_DIR)/nq_sleep.vvp: $(LOGIC_SRC) $(LOGIC_RTL_DIR)/nq_sleep.params mk/
 
 .PHONY: FORCE
 FORCE:
+
+# Self-checking bench and reset test of nq_sleep in Icarus, at the product's and other legal parameters
+.PHONY: logic-bench logic-reset
+logic-bench:
+	$(PYTHON) tools/logic_run.py bench
+
+logic-reset:
+	$(PYTHON) tools/logic_run.py reset

@@ -2,7 +2,7 @@
 
 from .errors import MeasurementError
 from .wrdata import read_columns, read_wrdata, resolve
-from .spectrum import thd_dbc
+from .spectrum import coherent_spectrum, thd_dbc
 from .transfer import bilinear, bilinear_fit, burst_error, feedthrough
 from .frequency import middlebrook, phase_margin, bandwidth
 from .transient import settling_time
@@ -13,6 +13,7 @@ __all__ = [
     "read_columns",
     "read_wrdata",
     "resolve",
+    "coherent_spectrum",
     "thd_dbc",
     "bilinear_fit",
     "bilinear",

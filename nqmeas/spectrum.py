@@ -22,12 +22,12 @@ def uniform_record(time, value):
     return time[keep], value[keep]
 
 
-def thd_dbc(time, value, frequency, skip_periods=1, periods=None, harmonics=range(2, 10)):
-    """THD in dBc: 10 log10(sum |V_h|^2 / |V_1|^2) over whole periods after the skipped ones.
+def coherent_spectrum(time, value, frequency, skip_periods=1, periods=None):
+    """Amplitude spectrum of whole periods after the skipped ones: (frequencies, peak amplitudes).
 
     The record is resampled onto a uniform grid of SAMPLES_PER_PERIOD points a period by a cubic spline, so
-    ngspice's uneven time steps don't leak. The analysed window is a whole number of periods, so the harmonics fall
-    on FFT bins and no window function is needed.
+    ngspice's uneven time steps don't leak. The window is a whole number of periods, so the harmonics fall on FFT
+    bins (bin h x periods is harmonic h) and no window function is needed.
     """
     time, value = uniform_record(time, value)
     if frequency <= 0:
@@ -45,10 +45,18 @@ def thd_dbc(time, value, frequency, skip_periods=1, periods=None, harmonics=rang
 
     count = periods * SAMPLES_PER_PERIOD
     grid = start + np.arange(count) * (period / SAMPLES_PER_PERIOD)
-    spectrum = np.abs(np.fft.rfft(CubicSpline(time, value)(grid)))
+    amplitude = np.abs(np.fft.rfft(CubicSpline(time, value)(grid))) * 2 / count
+    amplitude[0] /= 2
+    return np.arange(len(amplitude)) * (frequency / periods), amplitude
+
+
+def thd_dbc(time, value, frequency, skip_periods=1, periods=None, harmonics=range(2, 10)):
+    """THD in dBc: 10 log10(sum |V_h|^2 / |V_1|^2) over the coherent spectrum's harmonics."""
+    bins, spectrum = coherent_spectrum(time, value, frequency, skip_periods, periods)
+    periods = int(round(frequency / bins[1]))
 
     orders = list(harmonics)
-    if max(orders) * periods >= count // 2:
+    if max(orders) * periods >= len(spectrum) - 1:
         raise MeasurementError("highest harmonic lies above the resampled Nyquist frequency")
     fundamental = spectrum[periods]
     if fundamental <= 1e-12 * max(np.max(spectrum), 1e-300):

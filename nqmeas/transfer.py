@@ -74,8 +74,8 @@ def bilinear(x, y, vout, span=0.2):
     }
 
 
-def burst_error(grid, samples, span=0.2):
-    """100 max |vout_sample - fit(x, y)| / |fit(+span, +span)|, with the fit made on the DC grid."""
+def burst_rows(grid, samples, span=0.2):
+    """Each burst sample as (x, y, vout, fit, error in %FS), with the fit made on the DC grid."""
     coefficients = bilinear_fit(*grid)
     reference = surface(coefficients, span, span)
     if reference == 0:
@@ -83,7 +83,14 @@ def burst_error(grid, samples, span=0.2):
     x, y, vout = (np.asarray(array, dtype=float) for array in samples)
     if len(vout) == 0:
         raise MeasurementError("no burst samples")
-    return 100 * np.max(np.abs(vout - surface(coefficients, x, y))) / abs(reference)
+    fit = surface(coefficients, x, y)
+    error = 100 * (vout - fit) / abs(reference)
+    return list(zip(x, y, vout, fit, error))
+
+
+def burst_error(grid, samples, span=0.2):
+    """100 max |vout_sample - fit(x, y)| / |fit(+span, +span)|, with the fit made on the DC grid."""
+    return max(abs(row[4]) for row in burst_rows(grid, samples, span))
 
 
 def split_sweeps(x, vout):

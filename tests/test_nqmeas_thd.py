@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from nqmeas import MeasurementError, thd_dbc
+from nqmeas import MeasurementError, coherent_spectrum, thd_dbc
 
 FREQUENCY = 1e6
 
@@ -56,3 +56,20 @@ def test_too_short_and_bad_records_fail():
     with pytest.raises(MeasurementError, match="no fundamental"):
         flat = np.linspace(0, 3e-6, 3001)
         thd_dbc(flat, np.full_like(flat, 0.5), FREQUENCY)
+
+
+def test_coherent_spectrum_amplitudes():
+    time, value = record(periods=5)
+    frequency, amplitude = coherent_spectrum(time, value, FREQUENCY, skip_periods=1, periods=3)
+    assert frequency[3] == pytest.approx(FREQUENCY)
+    assert amplitude[0] == pytest.approx(0.05, abs=2e-3)
+    assert amplitude[3] == pytest.approx(0.2, rel=1e-3)
+    assert amplitude[6] == pytest.approx(0.2 * 10 ** (-30 / 20), rel=1e-2)
+    assert amplitude[9] == pytest.approx(0.2 * 10 ** (-40 / 20), rel=1e-2)
+    assert amplitude[4] < 1e-4
+
+
+def test_coherent_spectrum_rejects_a_short_record():
+    time, value = record(periods=1)
+    with pytest.raises(MeasurementError, match="period"):
+        coherent_spectrum(time, value, FREQUENCY, skip_periods=1)

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from nqmeas import MeasurementError, bilinear, bilinear_fit, burst_error, feedthrough
+from nqmeas.transfer import burst_rows
 from nqmeas.transfer import read_points, split_sweeps
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -95,6 +96,24 @@ def test_burst_error_takes_the_worst_sample(worst):
     samples_vout = c0 + c1 * samples_x + c2 * samples_y + c3 * samples_x * samples_y + errors
     figure = burst_error((x, y, vout), (samples_x, samples_y, samples_vout))
     assert figure == pytest.approx(100 * 0.006 / full_scale(), rel=1e-9)
+
+
+def test_burst_rows_keep_the_sign_and_order():
+    x, y, vout = grid()
+    c0, c1, c2, c3 = COEFFICIENTS
+    samples_x = np.array([0.2, -0.1])
+    samples_y = np.array([0.2, 0.15])
+    exact = c0 + c1 * samples_x + c2 * samples_y + c3 * samples_x * samples_y
+    rows = burst_rows((x, y, vout), (samples_x, samples_y, exact + np.array([0.003, -0.001])))
+    assert [row[0] for row in rows] == [0.2, -0.1]
+    assert rows[0][3] == pytest.approx(exact[0])
+    assert rows[0][4] == pytest.approx(100 * 0.003 / full_scale())
+    assert rows[1][4] == pytest.approx(-100 * 0.001 / full_scale())
+
+
+def test_burst_rows_need_samples():
+    with pytest.raises(MeasurementError, match="no burst samples"):
+        burst_rows(grid(), (np.array([]), np.array([]), np.array([])))
 
 
 def sweep(gain_positive, gain_negative, centre, points=17):
