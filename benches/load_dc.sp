@@ -1,6 +1,7 @@
 * nq_load DC: differential resistance to the followers' outputs and the common-mode error
 * Each load node is fed by two pMOS of the quad's size (7.3/1.4 um), 10 uA each as in nq_core, mirrored from a
 * bench diode of the same size. vbp comes from a diode of four p-units fed 5 uA as in nq_bias; vcmr is a source.
+* pd and fs are low: awake, sink-line boost off.
 vdd vdd 0 {vdd}
 vss vss 0 0
 vddr vddr 0 {vdd}
@@ -8,6 +9,7 @@ ibp vbp 0 5u
 xmpd vbp vbp vddr vddr sg13_lv_pmos w=4u l=0.5u ng=4
 vcm vcmr 0 0.25
 vpd pd 0 0
+vfs fs 0 0
 
 * quad stand-in: diode at 10 uA; vdp moves the outp sources' gates, vdn the outn sources'
 iq vgq 0 10u
@@ -21,7 +23,7 @@ xmn2 sn vgn vdd vdd sg13_lv_pmos w=7.3u l=1.4u ng=1
 vmp sp outp 0
 vmn sn outn 0
 
-xdut vdd vss outp outn vop von vbp vcmr pd nq_load
+xdut vdd vss outp outn vop von vbp vcmr pd fs nq_load
 
 .option reltol=1e-4
 .control

@@ -7,7 +7,7 @@
 #   +-----+-----+-----------------+---|----|----------|---+------+
 #   | vss | vdd |                 |  nq_load, upside down |      |   the load's north edge (outp, outn) faces
 #   |     |     |  vdd vbp vcmr ->|                       |      |   the core's north edge; its south edge
-#   |     |     |  pd           ->|   outp          outn  |      |   (vop, von, vss) is the macro's north edge
+#   |     |     |  pd fs        ->|   outp          outn  |      |   (vop, von, vss) is the macro's north edge
 #   |     |     |                 +--/--------------\----+      |
 #   |     |     |                  [       nq_core         ]<-vbp|   vbp on Metal5 between core and load
 #   |     |     |  vdd pd       -> [      g1 g4 g3 g2      ]     |
@@ -21,18 +21,18 @@
 # Metal3 alone, each pair mirrored about the common axis of adders, core and load. vdd and vss are Metal4 straps
 # along the west edge with a branch to every leaf's supply port; the core's vss leaves its south edge on Metal5.
 #
-# Ports, in um at the sizes below (the script prints them; the cell is 111.425 x 191.4 um from (0, 0)):
+# Ports, in um at the sizes below (the script prints them; the cell is 114.225 x 191.4 um from (0, 0)):
 #   vdd   south  m4   x    2.600 ..    4.600   y    0.000 ..    2.000
 #   vss   south  m4   x    0.000 ..    2.000   y    0.000 ..    2.000
 #   iref  south  m2   x    6.050 ..    6.350   y    0.000 ..    0.600
 #   pd    west   m3   x    0.000 ..    0.600   y   73.410 ..   73.710
 #   fs    west   m3   x    0.000 ..    0.600   y   72.610 ..   72.910
-#   xp    south  m2   x   84.715 ..   85.015   y    0.000 ..    0.600
-#   xn    south  m2   x   85.915 ..   86.215   y    0.000 ..    0.600
-#   yp    south  m2   x   87.115 ..   87.415   y    0.000 ..    0.600
-#   yn    south  m2   x   88.315 ..   88.615   y    0.000 ..    0.600
-#   vop   north  m3   x   75.415 ..   75.715   y  190.800 ..  191.400
-#   von   north  m3   x   91.415 ..   91.715   y  190.800 ..  191.400
+#   xp    south  m2   x   87.515 ..   87.815   y    0.000 ..    0.600
+#   xn    south  m2   x   88.715 ..   89.015   y    0.000 ..    0.600
+#   yp    south  m2   x   89.915 ..   90.215   y    0.000 ..    0.600
+#   yn    south  m2   x   91.115 ..   91.415   y    0.000 ..    0.600
+#   vop   north  m3   x   78.215 ..   78.515   y  190.800 ..  191.400
+#   von   north  m3   x   94.215 ..   94.515   y  190.800 ..  191.400
 #   vxcm  south  m2   x    6.850 ..    7.150   y    0.000 ..    0.600
 #   vycm  south  m2   x    5.250 ..    5.550   y    0.000 ..    0.600
 # vdd and vss are the south ends of the 2 um straps, which run the whole west edge.
@@ -221,6 +221,11 @@ foreach inst {xcore xload} {
     path m3 $x_c(pd) $y [lindex [bb $inst pd] 0] $y
     via 3 $x_c(pd) $y
 }
+# fs on to the load
+set y_lfs [cy xload fs]
+path m4 $x_c(fs) $y_pin(fs) $x_c(fs) $y_lfs
+path m3 $x_c(fs) $y_lfs [lindex [bb xload fs] 0] $y_lfs
+via 3 $x_c(fs) $y_lfs
 # vbp on to the load, and to the core's east edge over the output jogs on Metal5
 set y_lvb [cy xload vbp]
 path m4 $x_c(vbp) [cy xadd vbp] $x_c(vbp) $y_lvb

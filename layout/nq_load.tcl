@@ -1,31 +1,34 @@
 # nq_load layout: rppd loads, weak-inversion sinks under common-mode feedback, pMOS output followers
 # (IHP SG13G2, sg13_lv). Writes build/layout/nq_load.mag and build/layout/nq_load.gds (make layout).
 #
-# Floorplan, north to south, mirrored about x = 0 (outp side west, outn side east):
+# Floorplan, north to south, mirrored about x = 0 but for the boost Mkb, Mjb (outp side west, outn side east):
 #
 #   R   ten rppd segments  D A B B A B A A B D  (A outp, B outn, D dummies on vss)
 #   S   sinks M1/M2, one row of ten 10/2 um fingers  D A A B B B B A A D  in a p+ ring on vss;
 #       C1 (west) and C2 (east) over them, bottom plates on vsink
-#   N   M11, dummy, M9 M10 (shared source), dummy; p+ ring shared with S
+#   N   M11, dummy, M9 M10 (shared source), dummy; p+ ring shared with S; Mjb under M11
+#       well vdd west of N: Mkb, the sink-line boost source
 #   P1  well tpa: dummy, M5 M6, dummy  |  well tpb: dummy, M8 M7, dummy
 #   P2  well vdd: M12 M3 | M4 M16
 #   F   M20 in a well on vop  |  M21 in a well on von
 #
 # Every dummy has all its terminals on one net (vss, tpa or tpb). Metal3 tracks run along the rows, Metal4
 # lines down the cell: outp and outn over segments 1 and 8 to the follower gates, vss spines at the sides,
-# vsink on the axis, tpa and tpb from the MIM top plates (TopMetal1 tabs), vop and von to the south edge.
+# vsink on the axis, tpa and tpb from the MIM top plates (TopMetal1 tabs), vop and von to the south edge, vbp
+# and vdd up from P2 to Mkb. Mkb's well makes the cell wider on the west than on the east.
 #
 # Ports, Metal3 rectangles that touch the bounding box, in um from the north edge on the axis (the script prints
-# them; the cell is 28.48 x 72.70 um, from (-14.24, -72.70) to (14.24, 0)):
-#   vdd   west    x -14.240 .. -13.640   y -55.550 .. -55.250
-#   vss   south   x -11.150 .. -10.850   y -72.700 .. -72.100
-#   outp  north   x  -6.450 ..  -6.150   y  -0.600 ..   0.000
-#   outn  north   x   6.150 ..   6.450   y  -0.600 ..   0.000
-#   vop   south   x  -8.150 ..  -7.850   y -72.700 .. -72.100
-#   von   south   x   7.850 ..   8.150   y -72.700 .. -72.100
-#   vbp   west    x -14.240 .. -13.640   y -54.995 .. -54.695
-#   vcmr  west    x -14.240 .. -13.640   y -50.560 .. -50.260
-#   pd    west    x -14.240 .. -13.640   y -40.385 .. -40.085
+# them; the cell is 29.88 x 72.70 um, from (-15.64, -72.70) to (14.24, 0)):
+#   vdd   west    x  -15.640 ..  -15.040   y  -55.550 ..  -55.250
+#   vss   south   x  -11.150 ..  -10.850   y  -72.700 ..  -72.100
+#   outp  north   x   -6.450 ..   -6.150   y   -0.600 ..    0.000
+#   outn  north   x    6.150 ..    6.450   y   -0.600 ..    0.000
+#   vop   south   x   -8.150 ..   -7.850   y  -72.700 ..  -72.100
+#   von   south   x    7.850 ..    8.150   y  -72.700 ..  -72.100
+#   vbp   west    x  -15.640 ..  -15.040   y  -54.995 ..  -54.695
+#   vcmr  west    x  -15.640 ..  -15.040   y  -50.560 ..  -50.260
+#   pd    west    x  -15.640 ..  -15.040   y  -40.385 ..  -40.085
+#   fs    west    x  -15.640 ..  -15.040   y  -44.410 ..  -44.110
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here nq_common.tcl]
@@ -41,6 +44,8 @@ set m_w 7.5 ; set m_l 1.5                  ;# each mirror device, one finger, as
 set z_w 1   ; set z_l 0.5 ; set z_nf 1     ;# sleep pull-down
 set f_w 9   ; set f_l 0.5 ; set f_nf 9     ;# each follower source
 set o_w 40  ; set o_l 0.3 ; set o_nf 4     ;# each output follower
+set b_w 6   ; set b_l 0.5 ; set b_nf 6     ;# sink-line boost source Mkb
+set j_w 1   ; set j_l 0.13 ; set j_nf 1    ;# boost switch Mjb
 
 # Placement
 set r_p 1.8       ;# segment pitch
@@ -50,6 +55,8 @@ set i_gap 0.6     ;# diffusion between unrelated devices of one row
 set nw_gap 1.8    ;# wells on different nets (NW.b1)
 set c_gap 0.6     ;# MIM bottom plates
 set c_dy 0.3      ;# MIMs north of the sinks' centre: Via4 onto a plate 0.81 um from its MIM (MIM.i)
+set j_dy 2.0      ;# Mjb's channel under M11's
+set np_gap 0.6    ;# a well to a p+ ring's diffusion
 
 # Routing
 set wt 0.3        ;# tracks and lines: narrower than 0.39, so plain spacing (M2.e to M5.e)
@@ -98,18 +105,21 @@ proc tie_gate {name j k} {
     nq::rect m2 [expr {min($xs, $xf) - 0.1}] [expr {$y - 0.5}] [expr {max($xs, $xf) + 0.1}] [expr {$y + 0.145}]
 }
 # Gates under L 0.72 um: the generator's pads are under M2.d, so one Metal2 bar over all of them, starting
-# 0.22 um above the strips (M2.b); its centre line is returned.
-proc gbar2 {name} {
+# 0.22 um beyond the strips (M2.b), above them or (side -1) below; its centre line is returned.
+proc gbar2 {name {side 1}} {
     lassign [geo $name] x y wf l nf
-    set yg [gy $name 1]
+    set yg [gy $name $side]
     set h [expr {max($l / 2.0 - 0.11, 0.25)}]
-    nq::rect m2 [expr {[fx $name 0] - $h}] [expr {$yg - 0.03}] [expr {[fx $name [expr {$nf - 1}]] + $h}] \
-        [expr {$yg + 0.3}]
-    return [expr {$yg + 0.135}]
+    set ya [expr {$yg - $side * 0.03}]
+    set yb [expr {$yg + $side * 0.3}]
+    nq::rect m2 [expr {[fx $name 0] - $h}] [expr {min($ya, $yb)}] [expr {[fx $name [expr {$nf - 1}]] + $h}] \
+        [expr {max($ya, $yb)}]
+    return [expr {$yg + $side * 0.135}]
 }
 
 # the strip and head assignments below are written out for these finger and segment counts
 if {$k_nf != 4 || $o_nf != 4} { error "the sink and follower rows are drawn for four fingers a device" }
+if {$j_nf != 1 || $b_nf % 2} { error "the boost is drawn for a one-finger Mjb and an even number of Mkb fingers" }
 
 random seed 1    ;# repeatable GDS
 dev nq_load_k sg13_lv_nmos [expr {2 * $k_w + 2 * $k_w / $k_nf}] $k_l [expr {2 * $k_nf + 2}]
@@ -121,6 +131,8 @@ dev nq_load_sd sg13_lv_pmos $s_w $s_l 1
 dev nq_load_t sg13_lv_pmos $t_w $t_l $t_nf {botc 0}
 dev nq_load_f sg13_lv_pmos $f_w $f_l $f_nf {botc 0}
 dev nq_load_o sg13_lv_pmos $o_w $o_l $o_nf {conn_gates 1}
+dev nq_load_b sg13_lv_pmos $b_w $b_l $b_nf {topc 0}
+dev nq_load_j sg13_lv_nmos $j_w $j_l $j_nf {topc 0 viagate 0}
 load nq_load_r
 box values 0 0 0 0
 sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w $r_w l $r_l guard 0 bar 0 doports 0]]
@@ -185,6 +197,19 @@ put ND2 nq_load_md [expr {$m_dh + $gap + $md_dh}] $yN
 put Z nq_load_z [expr {-$m_dh - $gap - 2 * $md_dh - $i_gap - $z_dh}] $yN
 set xNw [expr {-$m_dh - $gap - 2 * $md_dh - $i_gap - 2 * $z_dh - $ring}]
 set xNe [expr {$m_dh + $gap + 2 * $md_dh + $ring}]
+put J nq_load_j [lindex [geo Z] 0] [expr {$yN - $j_dy}]
+
+# Mkb west of N, its drains on the track of Mjb's drain, its gate below
+set b_wf [expr {$b_w / double($b_nf)}]
+set b_dh [dhalf $b_l $b_nf]
+set yVk [expr {$yN - $j_dy + 0.2}]
+set yB [expr {$yVk + 0.3}]
+set xBe [expr {$xNw - 0.15 - $np_gap - 0.46}]
+set xB [expr {$xBe - $ring - $b_dh}]
+set xBw [expr {$xB - $b_dh - $ring}]
+set yBr [expr {$yB + $b_wf / 2.0 + 0.18 + $ring}]
+set yBb [expr {$yB - $b_wf / 2.0 - 0.52 - $ring}]
+put B nq_load_b $xB $yB
 
 # P1: tpa well west, tpb well east
 foreach {s w} {-1 a 1 b} {
@@ -212,7 +237,7 @@ set xOr [expr {[dhalf $o_l $o_nf] + $ring}]
 flatten nq_load
 load nq_load
 foreach c {nq_load_h nq_load_r nq_load_c nq_load_k nq_load_m nq_load_md nq_load_z nq_load_s nq_load_sd \
-    nq_load_t nq_load_f nq_load_o} { cellname delete $c }
+    nq_load_t nq_load_f nq_load_o nq_load_b nq_load_j} { cellname delete $c }
 
 # --- rings and wells ---
 nq::ring [expr {-$xSr}] $yNr $xSr $ySr psd psc
@@ -227,10 +252,14 @@ nq::ring [expr {-$xP2r}] $yP2b $xP2r $yP2r nsd nsc nwell
 foreach s {-1 1} {
     nq::ring [expr {$s * $xo - $xOr}] $yFb [expr {$s * $xo + $xOr}] $yFr nsd nsc nwell
 }
+nq::ring $xBw $yBb $xBe $yBr nsd nsc nwell
+if {$yBb - 0.46 < $yP1r + 0.46 + $nw_gap || $yBr + 0.46 > $yNr - 0.15 - $np_gap} {
+    error "Mkb's well does not fit between the sinks' ring and the sense pairs' wells"
+}
 
 # Cell edges: ports reach them
 set x_e [expr {max($xSr + 0.15, -$xg + $xPr + 0.46, $xP2r + 0.46, $xsp + $wt / 2)}]
-set x_w [expr {-$x_e}]
+set x_w [expr {min(-$x_e, $xBw - 0.46)}]
 
 # --- R: load segments ---
 # A at 1 4 6 7, B (mirror image) at 8 5 3 2. Chains: outp 1 top, 1-4 bottom, 4-6 top, 6-7 bottom, 7 top vss.
@@ -326,6 +355,31 @@ nq::crect m3 $xvm $yNm 0.4 0.4
 set yZg [gbar2 Z]
 via 2 [fx Z 0] $yZg
 nq::hline m3 $x_w [fx Z 0] $yZg
+# boost: Mjb drain (strip 0) to Mkb's drains on vkb, its source onto the vsink axis, its gate to the west edge
+# (fs). Its strips are staggered and short: a Via2 0.2 um off the centre keeps inside each. Its gate pad is on
+# Metal1 alone, a Metal2 pad there would be 0.175 um from strip 1 (M2.b): Metal1 down to a stack below.
+set yJs [expr {$yN - $j_dy - 0.2}]
+taps J 0 0 $yVk
+taps J 1 1 $yJs
+nq::hline m3 [sx J 1] 0 $yJs
+via 3 0 $yJs
+set yJp [gy J -1]
+set yJg [expr {$yJp - 0.45}]
+nq::rect m1 [expr {[fx J 0] - 0.15}] [expr {$yJg - 0.15}] [expr {[fx J 0] + 0.15}] $yJp
+nq::stack [fx J 0] $yJg 1 3
+nq::hline m3 $x_w [fx J 0] $yJg
+# Mkb: sources and well on vdd, drains on vkb, gate bar below on vbp
+set yBv [expr {$yB + 0.3}]
+taps B 0 $b_nf $yBv
+taps B 1 [expr {$b_nf - 1}] $yVk
+nq::hline m3 $xBw $xBe $yBv
+foreach x [list $xBw $xBe] { nq::stack $x $yBv 1 3 }
+nq::hline m3 [sx B 1] [sx J 0] $yVk
+set yBg [gbar2 B -1]
+via 2 [fx B 2] $yBg
+set xBg [fx B 1]
+set xBd [fx B [expr {$b_nf - 1}]]
+nq::hline m3 $xBg [fx B 2] $yBg
 
 # --- P1: sense pairs ---
 # west: strip 0 vmir (M5), 1 tpa, 2 vsink (M6); east mirrored: strip 2 vmir (M7), 0 vsink (M8)
@@ -414,6 +468,11 @@ nq::vline m4 0 $yKg $yPs
 via 3 0 $yPs
 nq::vline m4 $xvm $yNg $yPm
 foreach y [list $yNg $yNm $yPm] { via 3 $xvm $y }
+# Mkb's gate from vbp and its source from vdd, both up from P2's tracks
+nq::vline m4 $xBg $yBg $yQg
+via 3 $xBg $yBg ; via 3 $xBg $yQg
+nq::vline m4 $xBd $yBv $yQv
+via 3 $xBd $yBv ; via 3 $xBd $yQv
 
 # --- ports, in the schematic's order ---
 proc edge_w {y} { global x_w pad wt; list $x_w [expr {$y - $wt / 2}] [expr {$x_w + $pad}] [expr {$y + $wt / 2}] }
@@ -429,6 +488,7 @@ set P [list \
     vbp  [edge_w $yQg] \
     vcmr [edge_w $yPc] \
     pd   [edge_w $yZg] \
+    fs   [edge_w $yJg] \
 ]
 nq::ports $P
 

@@ -5,5 +5,5 @@
 xbias vdd vss iref pd vbp vbn vbs vbq vcmr vxcm vycm nq_bias
 xadd vdd vss xp xn yp yn g1 g2 g3 g4 vbp vbn vbs vbq pd fs nq_adders
 xcore vdd vss g1 g2 g3 g4 outp outn vbp pd nq_core
-xload vdd vss outp outn vop von vbp vcmr pd nq_load
+xload vdd vss outp outn vop von vbp vcmr pd fs nq_load
 .ends
