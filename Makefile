@@ -7,6 +7,7 @@ CORNER ?= tt
 include mk/netlist.mk
 include mk/logic.mk
 include mk/flow.mk
+include mk/model.mk
 include mk/layout.mk
 
 .PHONY: all netlists schematics char test signoff ci burst plots crossings xcm-tolerance clean
