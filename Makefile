@@ -6,13 +6,14 @@ CORNER ?= tt
 
 include mk/netlist.mk
 include mk/logic.mk
+include mk/cells.mk
 include mk/flow.mk
 include mk/model.mk
 include mk/layout.mk
 
 .PHONY: all netlists schematics char test signoff ci burst plots crossings xcm-tolerance clean
 
-all: netlists rtl
+all: netlists rtl cells
 
 netlists: $(LEAVES:%=build/netlist/%.spice) build/netlist/notch_quad.spice
 

@@ -28,6 +28,8 @@ switch. Four flipped-voltage-follower adders form the gate voltages g = y + a x 
   under CMFB. vcmr is the middle of the load window: a stacked edge replica of the sinks (Mt over Mb, which tracks
   their Vdsat) plus a drop over Rh fed by 3 p-units and by half a unit of the shift reference, a share that does
   not follow rppd. Two 40/0.3 um pMOS followers in their own wells carry 11.25 uA each into the 200 fF next stage.
+* **A sink-line boost** of 6 p-units into the sinks' gate line, through an nMOS switch on fs, brings the sinks up
+  with the quad current on wake.
 
 Every bias mirror is whole units of one finger a polarity: an n-unit is a 2/1 um nMOS finger (1.25 uA), a p-unit a
 1/0.5 um pMOS finger (1.25 uA). iref (10 uA) flows through two stacked diodes of eight n-units, and the upper one
@@ -225,14 +227,113 @@ Wake-up
 -------
 
 pd falls, iref reaches the stacked diodes and vbn, vbc, vbs, vbp and vbq come up in 20 to 40 ns; the X and Y
-replicas, at full size, settle vxcm and vycm with 100 fF of lane load on each within 30 ns of vbn. The slowest part
-is the FVF node of the adder whose V-to-I device carries the least current (1.5 uA at X = +200 mV): while fs is high
-(six clocks from the controller), 4 p-units more charge each f node. The extracted circuit gives 92 to 152 ns
-(slowest at ss_cold). It is slower than the schematic because the bias lines carry their wiring: the vbq line (the
-shift sources' gate) alone cost 38 ns at ss_cold until its diode current was doubled and its routes were kept away
-from fs's inverter and the pd lines. vcmr overshoots to 0.6 to 0.74 V for 20 to 35 ns after the edge, before the
-edge replica's gate has charged, so a load node passes 0.35 V briefly (wake_load_max_v, up to 0.41 V extracted at
-ss_cold); this is open (design review, R23).
+replicas, at full size, settle vxcm and vycm with 100 fF of lane load on each within 30 ns of vbn. While fs is high
+(six clocks from the controller) two boosts run: 4 p-units into each FVF node, whose slowest adder (1.5 uA at
+X = +200 mV) alone took 150 ns to charge, and 6 p-units into the load sinks' gate line, about 1 pF, which the CMFB
+tails alone took 60 ns to raise while the quad current already flowed. The extracted circuit wakes in 122 to 164 ns
+(slowest at ss_cold, where the product overshoots and rings once after fs falls) and no load node passes its
+settled highest value: 0.344 V at most, at ss_cold (wake bench at the five corners, extracted). Without the sink-line
+boost the wake was 92 to 152 ns but a load node reached 0.41 V at ss_cold. At ff_hot the boost lifts the sink line
+to 0.245 V against 0.117 V settled, and the load nodes then climb back as the CMFB releases it: wake there went from
+92 to 126 ns. vcmr still overshoots to 0.45 to 0.74 V for about 10 ns after the edge; with the boost it no longer
+reaches the load nodes (below).
+
+The model
+---------
+
+model/ composes block runs made inside the circuit at each corner (``python3 -m model.bench``, the bench model of
+the main configuration): the adders' gates g1 to g4 over a 17 x 17 grid of X and Y (interpolated, because a cubic
+missed by 1.1 mV at ff_hot where M6 leaves saturation), the quad's drain currents against its gates with its drains
+held at rest (K, threshold, a two-term departure from square law and channel-length modulation, solved on the shared
+source node), the load and followers under a differential test current with the quad in place, the pole into 200 fF
+from that run's AC response, and .noise of the whole circuit at X = Y = 0. The same bench runs the whole circuit at
+X = Y = +200 mV and prints the model's full scale against it. Figures from ``signoff sim`` of the bench at each
+corner, extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Full scale, model / transistors (mV)
+     - Error (%)
+     - a
+     - Y gain
+     - RL (kOhm)
+     - Pole (MHz)
+     - Noise to 40 MHz (uV rms)
+   * - tt
+     - 134.75 / 134.08
+     - 0.51
+     - 0.530
+     - 0.876
+     - 18.90
+     - 70.4
+     - 881
+   * - ss_cold
+     - 154.76 / 153.61
+     - 0.75
+     - 0.518
+     - 0.877
+     - 20.54
+     - 66.3
+     - 842
+   * - ss_hot
+     - 125.89 / 125.36
+     - 0.42
+     - 0.557
+     - 0.865
+     - 21.16
+     - 60.6
+     - 974
+   * - ff_cold
+     - 133.88 / 132.72
+     - 0.88
+     - 0.515
+     - 0.881
+     - 17.13
+     - 79.4
+     - 820
+   * - ff_hot
+     - 110.37 / 109.53
+     - 0.77
+     - 0.555
+     - 0.869
+     - 17.68
+     - 73.0
+     - 921
+
+The noise is an estimate from .noise (ngspice has no periodic noise analysis), integrated from 1 kHz to 40 MHz at
+rest; the density is 98 nV/sqrt(Hz) at 1 MHz and rises to about 145 nV/sqrt(Hz) near 35 MHz. A 0.5/20 um rppd
+gives 13.06 nV/sqrt(Hz) at 27 C, its 4kTR, so the kit's resistors make noise in .noise. The .noise run needs the
+sparse solver: KLU, which the configurations select for the long transients, aborts it. ``make model-records``
+writes the linearity surface and the two-tone spectra (doc/model_records.md).
+
+The model's THD is lower than the transistors'. The static transfer of the transistor grid along Y = 150 mV gives
+a third harmonic of -59 dBc, the THD bench -58.6 dBc at 100 kHz and -47.2 dBc at 1 MHz (schematic, tt; a scratch
+copy of the bench at 100 kHz): about 11 dB of the THD at 1 MHz is dynamic, and its source is not traced. The
+model holds only the static transfer and one pole, so its intermodulation figures are a lower bound.
+
+The controller
+--------------
+
+nq_sleep is checked in Icarus by tb/nq_sleep_tb.sv against a reference model of the pd, fs and ready protocol at
+every clock and after each input change: a burst high through reset, a burst shorter than WAKE_CYCLES then a long
+one, a burst toggling every clock, reset in the middle of a wake, and a fixed-seed random sequence, at
+WAKE_CYCLES:FAST_CYCLES of 24:6 (the product's), 20:0, 31:30 and 32:1; no failure. tb/nq_sleep_reset_tb.sv finds no
+unknown output after reset. Through the stock OpenROAD flow (flow/run.sh, about 50 s) it is 22 cells with 5 flops,
+routed with no violation; with rst_n and burst launched 300 ps after the rising clock edge and a 5% derate, the worst
+setup slack is 4.26 ns and the worst hold slack 0.146 ns over the slow and fast corners.
+
+For the power-down figure (design review, R10 and R12) ``make cells`` synthesises nq_sleep with Yosys onto the kit's
+standard cells (21 cells, five flops with asynchronous reset) and tools/cells_spice.py writes it as a subcircuit of
+the kit's cell netlists; a read-back checks that pd comes from one NAND of rst_n and burst, that gclk comes from one
+OR of clk and pd and that only the flops sit on gclk. The supply bench runs it on a supply of its own at every
+corner with the clock running. At ff_hot the power-down current is 0.435 uA: 0.231 uA of the macro and 0.204 uA of
+the controller, of which the cells leak 0.170 uA, the clock through the OR gate adds 16 nA and the two output
+inverter pairs 12 nA (a scratch deck of the controller alone). That leaves 65 nA under the limit. At tt it is
+0.027 uA. Awake, the controller draws 13.7 uW at tt, which the active power counts. ``make burst-cells`` runs the
+burst bench once at tt with these transistors in place of d_cosim: 0.798 %FS against 0.798 %FS with d_cosim, the
+ten settled products within 0.1 uV of each other.
 
 Device characterisation
 -----------------------
@@ -356,6 +457,92 @@ sg13_lv at a Vds of 0.6 V in magnitude, one finger: n L 1 um at W 7 um, n L 2 um
      - 0.9912
 
 M6 is nMOS W 5.2 um L 3 um at 6 uA, diode-connected, source 0.18 V over the bulk. The follower is pMOS W 40 um L 0.3 um at 12 uA with its well on the source, so its gmb sees no signal: the gain from a 1 mV gate step matches gm/(gm + gds).
+
+Rows still open, and the attempts on each
+-----------------------------------------
+
+Each row below stays in signoff/pending with its best figure. The attempts were run on the schematic in scratch
+copies of the leaves, at the five corners unless named; none was kept.
+
+**M6 headroom (-32 mV at ff_hot, 50 mV asked) and the level-shift sinks (-73 mV at ff_hot).** The sum of M6's
+margin at ff_hot and the V-to-I devices' margin at ss_cold (50 mV) is fixed by the supply less the stack, and the
+level-shift sinks sit on Mf's gate, which is 0.07 V at ff_hot with the fast thresholds.
+
+1. A 0.36 V constant shift: M6 -147 mV at ff_hot.
+2. A 0.52 V constant shift: M6 -37 mV, the V-to-I margin 49 mV at ss_hot.
+3. Quad gates 50 mV lower: M6 +23 mV, but Mf deeper in triode at the lowest gate and a nonlinearity of 3.3 to 4.2%.
+4. The present vdd-tracking shift: M6 -32 mV, shift sinks -73 mV, everything else met.
+5. Mf at half width (7/0.5 um): M6 met everywhere (at least 120 mV), shift sinks -33 mV, V-to-I -20 mV at ss_cold.
+6. Mf 7/0.5 um with Rl 295 um: V-to-I 49 mV at ss_cold, M6 41 mV at ff_hot, shift sinks -33 mV.
+7. Mf 5/0.5 um with Rl 280 um: M6 57 mV, shift sinks -15 mV, V-to-I 36 mV at ss_cold.
+8. Mf 7/0.7 um with Rl 295 um: V-to-I 58 mV, M6 39 mV at ff_hot, shift sinks -34 mV, nonlinearity at most 1.45 %FS,
+   adder loop 53 to 58 deg at four corners; at ff_hot the loop bench stopped on a singular matrix.
+   Mf 7/1 um with Rl 295 and 285 um moved the binding corner to ss_hot (M6 41 and 27 mV).
+
+None meets both M6 and the V-to-I devices; the shift sinks stay short in every one because Mf's gate is where it
+is. Attempts 6 and 8 bring M6 within about 10 mV but need the adders redrawn and the loop bench's ff_hot run
+mended; they are the next step if the margin is wanted. The nonlinearity at ff_hot, where M6 is short, is 1.3 %FS.
+
+**Output offset (12.4 %FS as mean plus 3 sigma at tt, extracted; 3 %FS asked).** (1) The first cut: 20.2 %FS.
+(2) The sinks' share cut from 72 to 35%, the quad at 10 um2, M6 at 14.5 um2, the level-shift devices out of M6's
+current: 10.3 %FS on the schematic, 12.4 %FS extracted. (3) Larger M6: the FVF loop fell under 45 deg. The split
+by device group (above) leaves no group that reaches 3 %FS by area within the loop's margin; an offset-storing mode
+at wake is the step beyond sizing.
+
+**The load window with mismatch at the slow corners (design review, R19 and R20).** The feedthrough bench's 30
+samples at ss_hot put the highest load node at 0.358 V (3 of 30 over 0.35 V, schematic); the sinks' nominal margin
+at ss_cold is 52 mV; full scale at ff_hot is 109.5 mV against the 100 mV floor.
+
+1. vcmr 10 mV lower (Rh 37 um): highest node 0.347 V in 30 samples at ss_hot, but the sinks' margin at ss_cold
+   falls to 43 mV.
+2. RL 5% lower and vcmr 5 mV lower (load segments 19.2 um, Rh 39 um): highest node 0.3496 V at ss_hot, sinks
+   50.6 mV at ss_cold, full scale at ff_hot 105.3 mV, which puts more mismatch samples under 100 mV.
+3. Rh fed by a plain p-unit in place of the shift reference's copy (Rh 37.5 um, same vcmr at tt): highest node
+   0.374 V at ss_hot, 17 of 30 samples over 0.35 V.
+
+The window is full at the five corners: the sinks' Vdsat in weak inversion grows with temperature, the swing for
+100 mV of full scale is fixed, and any step of the common mode gives at one slow corner what it takes at the other.
+
+**M6 at the ff, bcs, 1.08 V, 85 C crossing (-81 mV).** The same trade as M6 above, with the vdd-tracking shift at
+its smallest; every row of the crossings holds there (nonlinearity at most 1.6 %FS).
+
+Design failures of the third step
+---------------------------------
+
+**The wake overshoot was blamed on vcmr.** The fourth review put the load node's excursion on wake (up to 0.41 V
+extracted) down to vcmr's overshoot. A 30 x 30 um MIM on the edge replica's drain removed the overshoot (vcmr rose
+monotonically) but left the load node's peak at 0.39 V at ff_cold (wake bench, schematic), and holding the quad tail
+off while fs is high made it 0.42 V and the wake 130 ns at ss_cold. The waveforms showed the cause: the sinks' gate
+line was at 0.05 to 0.13 V of its 0.2 V when the quad current arrived, and the adders' gates reached 0 V for some ns
+while their FVF nodes charged, so one load node took most of the tail. Fix: the sink-line boost (2, 4 and 6 p-units
+tried; 6 keeps every node at its settled highest value at all five corners on the schematic).
+
+**The model missed by 1.6%.** Its quad law was first fitted with drains that moved with the load, and the load slope,
+measured with the quad attached, counted the quad's drain conductance a second time. Fix: the quad is fitted with its
+drains held at rest and channel-length modulation in its law, and the load is fitted to the whole current into its
+nodes: 0.4 to 0.9% at the five corners.
+
+**The clock gate's hold check read 10.4 ns.** OpenSTA took the OR gate's inferred hold check against the rising edge
+a cycle before the launch. Fix: a -1 hold multicycle through the gate's sleep input, so the check is against the
+launching edge (0.32 ns at the fast corner).
+
+**The burst bench stopped with the controller's transistors.** With KLU it reported 'timestep too small' at
+8.57 us at tt, on ngspice's default of 10 Newton iterations a time point. Fix: itl4=50 in the burst-cells run's
+copy of the configuration (a 1 TOhm shunt also served, but adds current).
+
+**The supply bench's operating point failed at ss_cold.** With the cells in place the operating point had the
+macro asleep, where the extracted circuit's matrix is singular; d_cosim's had pd low. Fix: the controller's supply
+rises over the first nanosecond, so the operating point holds the macro awake as before.
+
+**The sleep operating point at ss_cold converges only by ngspice's transient fallback (open).** In the wake bench
+on the extracted circuit both gmin stepping and source stepping fail at ss_cold, and ngspice finds the sleep state by
+a transient, which signoff notes; on the schematic source stepping converges. The bench then sleeps 100 ns before
+the edge, and vxcm and vycm reach their sleep levels in it. The node that makes the matrix hard is not traced; the
+earlier step's schematic behaves the same, so the sink-line boost did not bring it.
+
+**Counter unknown at start in simulation.** A bench that held reset from time zero left the counter unknown until the
+first burst, because the RTL clears it on a rising sleep; a flop's reset is level-sensitive in silicon. The benches
+start their inputs unknown and assert reset at 1 ns, as a power-up does.
 
 Design failures of the second step
 ----------------------------------

@@ -326,3 +326,23 @@ Status of the fourth review's findings
 * R19, R20 and R23 are open. Full scale and the load window with mismatch at the hot and slow corners pull against
   each other: the window is full at the five corners without mismatch (8 to 15 mV of margin at its tighter side),
   so more full scale at ff_hot costs the window at ss_hot. They are listed in signoff/pending.
+
+Status after the sink-line boost, the model and the controller's checks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+* R23 was fixed, but not where it was placed. A MIM on the edge replica's drain removed vcmr's overshoot and left the
+  load node's peak on wake as it was; the peak came from the sinks' gate line, still at a quarter to a half of its
+  level when the quad current arrived. A boost of 6 p-units into that line while fs is high now keeps every load
+  node at or below its settled highest value on wake: at most 0.344 V, against 0.41 V before, with a wake of 122 to
+  164 ns (wake bench at the five corners, extracted). vcmr still overshoots for about 10 ns; it no longer reaches
+  the load nodes.
+* R10 and R12 were tested: the supply bench runs nq_sleep, synthesised onto the kit's standard cells, as their
+  transistors with the clock running. The power-down current at ff_hot is 0.435 uA, 0.231 uA of it the macro's and
+  0.204 uA the controller's, and the gated clock stays high while asleep (the bench fails otherwise).
+* R11 was tested: the logic bench's directed cases (a burst high through reset, a short burst then a long one, a
+  burst toggling every clock, reset in the middle of a wake) and a fixed-seed random sequence give no failure at
+  four parameter pairs, and a planted slip (the counter not cleared asleep) is caught.
+* R19 and R20 stay open with three more attempts (design notes, Rows still open): each step of the load common
+  mode or of RL gives at one slow corner what it takes at the other, or takes full scale at ff_hot.
+* The THD bench reads about 11 dB above the static transfer's third harmonic at 1 MHz (-47.2 against -58.6 dBc at
+  100 kHz, schematic, tt). The THD row holds with 8.5 dB to spare at its worst corner; the source is not traced.

@@ -25,74 +25,83 @@ wake-up. The whole circuit is drawn in Magic Tcl and every row is judged on its 
 
 ## Results
 
-Figures from `signoff run signoff/notch_quad.toml` on the extracted whole circuit (the four drawn leaves and the
-routes between them, capacitance extracted by signoff) at tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V,
-85 C), ff_cold (1.32 V, 0 C) and ff_hot (1.32 V, 85 C). The table by corner is in doc/datasheet.md.
+Each figure names the run that made it. "Extracted" is the whole drawn circuit (the four leaves and the routes
+between them, capacitance extracted by signoff) with the kit's models; the corners are tt (1.2 V, 27 C), ss_cold
+(1.08 V, 0 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, 0 C) and ff_hot (1.32 V, 85 C). The table by corner is in
+doc/datasheet.md.
 
-| Figure | Limit | Worst, extracted | Corner | Status |
-|---|---|---|---|---|
-| Full-scale output | at least 100 mV | 109.5 mV | ff_hot | met |
-| Nonlinearity | at most 3 %FS (stretch 2) | 1.42 %FS | ss_cold | met, stretch met |
-| Highest load node | at most 0.35 V | 0.336 V | ss_hot | met |
-| THD, X 1 MHz 400 mVpp, Y 150 mV | at most -28 dBc | -36.5 dBc | ff_hot | met |
-| Bandwidth into 200 fF | at least 40 MHz | 43.0 MHz | ss_hot | met |
-| Wake-up to 1% | at most 200 ns | 152 ns | ss_cold | met |
-| Power-down current | at most 0.5 uA at ff_hot | 0.229 uA | ff_hot | met for the analog part; controller not counted yet |
-| Active power | at most 200 uW at tt | 166 uW | tt | met |
-| X feedthrough, mean + 3 sigma of 30 samples | at most 4 %FS | 2.46 %FS | tt | met |
-| Ten-burst product against the bilinear fit | at most 3 %FS | 1.00 %FS | ss_cold | met (0.80 %FS at tt) |
-| FVF loop phase margin | at least 45 deg | 57.9 deg | ff_cold | met |
-| CMFB loop phase margin | at least 45 deg | 83.4 deg | ff_cold | met |
-| Model agreement, output noise | at most 3 %, 1 mV rms | | | model not built yet |
-| Logic bench, reset test, slack, routing | | | | not built yet |
+| Figure | Limit | Worst | Corner | From | Status |
+|---|---|---|---|---|---|
+| Full-scale output | at least 100 mV | 109.5 mV | ff_hot | transfer, extracted | met |
+| Nonlinearity | at most 3 %FS (stretch 2) | 1.42 %FS | ss_cold | transfer, extracted | met, stretch met |
+| Highest load node | at most 0.35 V | 0.336 V | ss_hot | transfer, extracted | met |
+| THD, X 1 MHz 400 mVpp, Y 150 mV | at most -28 dBc | -36.5 dBc | ff_hot | thd, extracted | met |
+| Bandwidth into 200 fF | at least 40 MHz | 43.0 MHz | ss_hot | ac, extracted | met |
+| Wake-up to 1% | at most 200 ns | 163.6 ns | ss_cold | wake, extracted | met |
+| Power-down current, controller included | at most 0.5 uA at ff_hot | 0.432 uA | ff_hot | supply, extracted, controller as kit cells | met |
+| Active power, controller included | at most 200 uW at tt | 180.5 uW | tt | supply, extracted | met |
+| X feedthrough, mean + 3 sigma of 30 samples | at most 4 %FS | 2.51 %FS | tt | feedthrough, extracted | met |
+| Ten-burst product against the bilinear fit | at most 3 %FS | 1.00 %FS | ss_cold | burst, extracted, nq_sleep in d_cosim | met (0.80 %FS at tt) |
+| FVF loop phase margin | at least 45 deg | 57.9 deg | ff_cold | adder_loop, extracted | met |
+| CMFB loop phase margin | at least 45 deg | 83.5 deg | ff_cold | cmfb_loop, extracted | met |
+| Model full scale against the transistors | at most 3 % | 0.88 % | ff_cold | model, block runs in the extracted circuit | met |
+| Output noise to 40 MHz | at most 1 mV rms (stretch) | 974 uV rms | ss_hot | model, .noise estimate | met |
+| Logic bench failures, reset test unknowns | 0 | 0, 0 | | logic_bench, logic_reset, Icarus | met |
+| Setup and hold slack, slow and fast, 5% derate | at least 0 ns | 4.26, 0.146 ns | | logic_flow, stock OpenROAD flow | met |
+| Detailed-route violations | 0 | 0 | | logic_flow | met |
 
-The project's own rows are in the same run (the lowest load node, the load node and the output offset with
-mismatch) and in `signoff/notch_quad_schematic.toml` (Vds - Vdsat of every stack, on the schematic, because the
-extracted netlist does not keep the schematic's device names; extraction is of capacitance only, so the DC
-operating point is the same). Open items, with their figures, are in signoff/pending: the output offset (12.4 %FS as
-mean plus 3 sigma at tt, against 3), M6 and the level-shift sinks short of headroom at ff_hot, the model, the logic
-rows and the window with mismatch at the slow corners. Corner crossings outside sign-off are recorded in
-doc/crossings.md (`make crossings`): every row holds there.
+All come from `signoff run signoff/notch_quad.toml`. The project's own rows are in the same run (the lowest load
+node, the load node and the output offset with mismatch) and in `signoff/notch_quad_schematic.toml` (Vds - Vdsat
+of every stack, on the schematic, because the extracted netlist does not keep the schematic's device names;
+extraction is of capacitance only, so the DC operating point is the same). Open, in signoff/pending with their
+figures and the attempts recorded in doc/design_notes.rst: the output offset (8.4 %FS as mean plus 3 sigma at tt,
+against the project's 3), M6 and the level-shift sinks short of headroom at ff_hot, and the load window with mismatch
+at the slow corners. Corner crossings outside sign-off are recorded in doc/crossings.md (`make crossings`).
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off; until then the verdict is SIGNOFF OPEN and every
 open item is listed in signoff/pending.
 
 ## Quick start
 
-On a fresh machine with the kit and tools of the image (ngspice 45, xschem, Magic, Netgen, KLayout, Icarus, Yosys
-and `signoff`):
+On a fresh machine with the kit and tools of the image (ngspice 45, xschem, Magic, Netgen, KLayout, Icarus, Yosys,
+OpenROAD-flow-scripts at $FLOW_HOME and `signoff`):
 
 ```
-make burst      # the main job: ten sleep-and-wake bursts of the whole circuit at typical, printing the products
+make burst      # the main job: ten sleep-and-wake bursts of the whole circuit at typical, as a table
 make layout     # the four leaves and the whole circuit in Magic, GDS under build/layout
 make ci         # the tests, the own layout rules, then signoff run on every configuration in signoff/
 ```
 
+`make burst` ends with the ten settled products of the extracted circuit at tt against the bilinear fit of its own
+DC grid (tools/burst_table.py):
+
+| Burst | X (mV) | Y (mV) | vop - von (mV) | Bilinear fit (mV) | Error (%FS) |
+|---|---|---|---|---|---|
+| 1 | -100 | -50 | +17.32 | +16.87 | +0.33 |
+| 2 | +200 | +200 | +134.07 | +134.93 | -0.63 |
+| 3 | -200 | -200 | +134.07 | +134.92 | -0.63 |
+| 4 | +150 | -100 | -51.68 | -50.60 | -0.80 |
+| 5 | -200 | +200 | -134.07 | -134.92 | +0.63 |
+| 6 | +50 | +150 | +25.66 | +25.30 | +0.26 |
+| 7 | +200 | -200 | -134.07 | -134.93 | +0.63 |
+| 8 | -50 | +100 | -17.24 | -16.86 | -0.28 |
+| 9 | +100 | +50 | +17.32 | +16.87 | +0.33 |
+| 10 | 0 | -150 | -0.00 | -0.00 | +0.00 |
+
 `.ci/run` installs the Python and system packages first and then runs `make ci` (about 15 minutes on 8 cores).
 `signoff` is the project's sign-off command and a tool the project needs.
 
+Other targets: `make plots` (the datasheet's plots from bench runs), `make model-records` (the model's linearity
+surface and two-tone spectra, doc/model_records.md), `make burst-cells` (the burst bench once at tt with nq_sleep as
+kit standard-cell transistors), `make flow` (nq_sleep through the stock OpenROAD flow), `make logic-bench` and
+`make logic-reset` (Icarus), `make xcm-tolerance`, `make crossings` and `make char`.
+
 ## Ports
 
-Levels are the schematic's operating points at X = Y = 0 over the five corners.
-
-| Port | Direction | Level | Function |
-|---|---|---|---|
-| vdd, vss | supply | 1.08 to 1.32 V | One supply for analog and logic |
-| iref | input | 0.44 to 0.74 V | 10 uA into two stacked nMOS diodes, from the column reference |
-| pd | input | CMOS | 1 sleeps the macro |
-| fs | input | CMOS | 1 for the first six clocks after pd falls: boosts the adders' FVF nodes on wake |
-| xp, xn | input | vxcm ± 100 mV | X, ±200 mV differential, pMOS gates only |
-| yp, yn | input | vycm ± 100 mV | Y, ±200 mV differential, nMOS gates only |
-| vxcm | output | 0.51 to 0.87 V (0.68 V at tt) | X common mode for the X driver; a full-size replica of the adders' V-to-I devices |
-| vycm | output | 0.46 to 0.59 V (0.54 V at tt) | Y common mode for the Y driver; a full-size replica of the adders' followers |
-| vop, von | output | 0.56 to 0.68 V common mode | Differential product into 200 fF a side |
-| clk, rst_n, burst | input (logic) | CMOS | 100 MHz lane clock, reset, burst request, launched on the rising clock edge |
-| ready | output (logic) | CMOS | High once the product has settled after wake-up |
-
-vxcm and vycm are references: the lane's drivers sense them with at most 100 fF each (the benches load each with
-a 100 fF MIM and a MOS follower) and must not draw current from them. The power-down figure holds the analog part
-only, because nq_sleep runs in ngspice through d_cosim, which draws no supply current; the controller as kit
-standard-cell transistors is still to come (signoff/pending).
+The macro's ports, with levels and impedances at every corner, and nq_sleep's are tabled in doc/datasheet.md. In
+short: vdd, vss; iref (10 uA in); pd and fs from nq_sleep; xp, xn centred on the output vxcm and yp, yn on vycm,
+±100 mV each; vop, von into 200 fF a side. vxcm and vycm are references: the lane's drivers sense them with at most
+100 fF each and draw no current from them. nq_sleep takes clk, rst_n and burst and gives pd, fs and ready.
 
 ## Layout and sign-off
 
@@ -102,14 +111,19 @@ EXTBlock layer that Magic leaves off rppd resistors. doc/layout.png is drawn fro
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/notch_quad.toml | models | every row of the locked limits, on the extracted drawn top |
-| signoff/notch_quad_schematic.toml | models | Vds - Vdsat of every stack on the schematic, and the planted circuit fault |
+| signoff/notch_quad.toml | models | every row of the locked limits, on the extracted drawn top, and the planted logic fault |
+| signoff/notch_quad_schematic.toml | models | Vds - Vdsat of every stack on the schematic, and the two planted circuit faults |
 | signoff/notch_quad_top.toml | analog | DRC, LVS and extraction of the whole circuit, one DC row, and the planted layout fault |
 | signoff/nq_bias.toml, nq_adders.toml, nq_core.toml, nq_load.toml | analog | each leaf alone: DRC, LVS, extraction and one row |
 
 The main configuration lists the drawn top alone (cell notch_quad, layout build/layout/notch_quad.gds, schematic
 build/netlist/notch_quad.spice, the leaves and the hand-written top in one file). A listed parent would hide a listed
 child's layout, so the leaves are not listed there; each keeps its own drawn checks in its own configuration.
+
+Four planted faults, each a patch that signoff applies to a copy, show that the checks see a designer's slip:
+a quad drain on the wrong load node and every load segment typed 16.2 um instead of 20.2 um (which moves the
+model's RL and full scale), both caught by the full-scale row on the schematic; a slip in the top layout's gate
+fan-in, caught by LVS; and the controller's counter not cleared asleep, caught by the logic bench.
 
 ### Layout rules of our own
 
@@ -130,11 +144,14 @@ judged alone, and LU.b is judged on the whole circuit that contains it. Its test
 | spice/notch_quad.spice | Hand-written top that wires the four leaves |
 | layout/ | Magic Tcl scripts of the leaves and the top, the GDS post step, the own rule script, the layout plot |
 | rtl/nq_sleep.sv | Sleep controller |
+| tb/ | Its self-checking bench and reset test (Icarus) |
+| flow/ | Its stock OpenROAD flow on ihp-sg13g2 (flow/run.sh) |
+| model/ | The error-and-noise model and its command bench (`python3 -m model.bench`) |
 | benches/ | ngspice benches, one a figure group, with the shared fixture (lane drivers of kit MOS) and the loop cut |
 | nqmeas/ | Measurements that the benches call after ngspice (THD, bilinear fit, phase margin, settling, bandwidth, feedthrough) |
 | char/ | Device characterisation (`make char`) |
 | crossings/ | Corner crossings outside sign-off (`make crossings`, recorded in doc/crossings.md) |
-| tools/ | Schematic writer, transfer plot, offset split by device group (`tools/offset_split.sh`) |
+| tools/ | Schematic writer, datasheet plots, burst table, controller netlist to SPICE, logic bench runner, offset split (`tools/offset_split.sh`) |
 | signoff/ | The sign-off configurations, the locked limits and the pending list |
 | doc/ | Design notes, the review table, the datasheet, plots |
 | tests/ | pytest tests, their inputs in tests/cases/, and planted faults in tests/faults/ |

@@ -1,85 +1,193 @@
 # notch-quad datasheet
 
-notch-quad multiplies a differential activation X by a differential weight Y, each ±200 mV, on IHP SG13G2 with
-sg13_lv MOS at 1.08 to 1.32 V and 0 to 85 C. The output vop - von is about 3.35 V⁻¹ · X · Y at typical (134 mV at
-X = Y = +200 mV) into 200 fF a side. The circuit is the flipped-voltage-follower Vgs-squared multiplier of Low
-Power CMOS Analog Multiplier (sections II.A and II.B), carried to this kit. The macro is 114.2 x 191.4 um.
+notch-quad is a four-quadrant analog multiplier macro for the multiply-accumulate lane of an edge inference
+accelerator, on IHP SG13G2 with sg13_lv MOS at 1.08 to 1.32 V and 0 to 85 C. It multiplies a differential
+activation X by a differential weight Y, each ±200 mV, and drives vop - von, about 3.4 V⁻¹ · X · Y at typical
+(134 mV at X = Y = +200 mV), into 200 fF a side. A sleep controller, nq_sleep, powers it down between bursts and
+raises ready once the product has settled. The circuit is the flipped-voltage-follower Vgs-squared multiplier of Low
+Power CMOS Analog Multiplier (sections II.A to II.C), carried to this kit. The macro is 114.2 x 191.4 um.
 
 ![Layout of the whole circuit](layout.png)
 
-## Performance
+Every figure below names the run that made it and whether it comes from the extracted layout, the schematic or the
+model. "Extracted" is the whole drawn circuit, the four leaves and the routes between them, with the kit's models
+and the capacitance that signoff extracts.
 
-All figures are from `signoff run signoff/notch_quad.toml` on the extracted whole circuit (the drawn leaves and the
-routes between them, kit models, capacitance extracted), one column a corner.
+## Ports
 
-| Figure | Unit | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|---|
-| Full scale | mV | at least 100 | 134.1 | 153.6 | 125.4 | 132.7 | 109.5 |
-| Nonlinearity | %FS | at most 3 (stretch 2) | 1.12 | 1.42 | 1.33 | 1.01 | 1.32 |
-| Highest load node | V | at most 0.35 | 0.314 | 0.315 | 0.336 | 0.300 | 0.319 |
-| Lowest load node | V | at least 0.10 | 0.178 | 0.159 | 0.209 | 0.166 | 0.208 |
-| THD | dBc | at most -28 | -46.7 | -45.3 | -45.1 | -46.9 | -36.5 |
-| Bandwidth | MHz | at least 40 | 52.9 | 53.3 | 43.0 | 60.2 | 46.0 |
-| Wake-up to 1% | ns | at most 200 | 136.5 | 152.1 | 117.7 | 128.0 | 92.1 |
-| Burst product error | %FS | at most 3 | 0.80 | 1.00 | 0.87 | 0.74 | 0.95 |
-| FVF loop phase margin | deg | at least 45 | 59.3 | 59.5 | 61.6 | 57.9 | 60.7 |
-| CMFB loop phase margin | deg | at least 45 | 85.5 | 85.7 | 88.7 | 83.4 | 91.1 |
+Levels and impedances are from `signoff sim signoff/notch_quad.toml ports` at the five corners (extracted, awake,
+X = Y = 0); impedances at 10 kHz, input capacitances at 1 MHz.
 
-At typical only: active power 166.0 uW at X = Y = +200 mV, counting the 10 uA reference (limit 200 uW); X
-feedthrough 2.46 %FS as mean plus 3 sigma of 30 fixed-seed mismatch samples (limit 4); output offset 12.4 %FS as
-mean plus 3 sigma over the same samples, against the project's own 3 %FS, which it does not meet (the split by
-device group is in the design notes). At ff_hot only: the power-down current of the analog part is 0.229 uA (limit
-0.5 uA); the controller's share is not simulated yet.
+| Port | Direction | Level | Impedance, load | Function |
+|---|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | | One supply for the macro |
+| iref | input | 0.44 to 0.74 V | 10 to 13 kOhm | 10 uA from the column reference into two stacked nMOS diodes |
+| pd | input | CMOS | gates only | 1 sleeps the macro |
+| fs | input | CMOS | gates only | 1 for the first six clocks after pd falls: boosts the FVF nodes and the load's sink line |
+| xp, xn | input | vxcm ± 100 mV | about 120 fF a pin, gates only | X, ±200 mV differential |
+| yp, yn | input | vycm ± 100 mV | about 70 fF a pin, gates only | Y, ±200 mV differential |
+| vxcm | output | 0.51 to 0.87 V | 25 to 30 kOhm; at most 100 fF, no DC load | X common mode for the lane's X driver |
+| vycm | output | 0.47 to 0.59 V | 69 to 87 kOhm; at most 100 fF, no DC load | Y common mode for the lane's Y driver |
+| vop, von | output | 0.55 to 0.67 V common mode | 3.3 to 4.3 kOhm; 200 fF a side | Differential product |
 
-The stack margins (Vds - Vdsat of every device over the input grid) are in the design notes; M6 is 32 mV short of
-its 50 mV at ff_hot, where the nonlinearity is 1.3 %FS.
+nq_sleep, synthesised apart from the macro, has these ports:
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 100 MHz lane clock |
+| rst_n | input | Reset, active low; launched on the rising clock edge |
+| burst | input | 1 while the lane needs the product; launched on the rising clock edge |
+| pd | output | The macro's pd: the sleep state, high while rst_n or burst is low |
+| fs | output | The macro's fs: high for FAST_CYCLES (6) clocks after burst rises |
+| ready | output | High WAKE_CYCLES (24) clocks after burst rises, until burst falls |
+
+## Using the macro in a lane
+
+Feed 10 uA into iref. Centre xp and xn on vxcm, and yp and yn on vycm, each input ±100 mV about its reference, from
+drivers that sense the references through a gate (at most 100 fF a pin) and draw no current from them. Load vop and
+von with the next stage, 200 fF a side. Drive pd and fs from nq_sleep (the benches put one kit-MOS inverter stage
+between them and the macro), clock nq_sleep with the lane clock and raise burst while the lane needs products.
+Read the product after ready rises; before that the output is not valid and may swing past full scale (wake
+figure below). When burst falls, pd rises at once and ready falls.
+
+Later work tiles eight lanes into a shared current-summing column; this datasheet covers one macro.
+
+## Electrical characteristics
+
+From `signoff run signoff/notch_quad.toml`, extracted, at tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V,
+85 C), ff_cold (1.32 V, 0 C) and ff_hot (1.32 V, 85 C), with wcs passives at ss and bcs at ff. Minimum and maximum
+are over the five corners, typical is tt.
+
+| Figure | Unit | Limit | Min | Typical | Max | Worst corner |
+|---|---|---|---|---|---|---|
+| Full scale, X = Y = +200 mV | mV | at least 100 | 109.5 | 134.1 | 153.6 | ff_hot |
+| Nonlinearity, from the best bilinear fit | %FS | at most 3 (stretch 2) | 1.01 | 1.12 | 1.42 | ss_cold |
+| Highest load node | V | at most 0.35 | 0.300 | 0.314 | 0.336 | ss_hot |
+| Lowest load node | V | at least 0.10 (project) | 0.159 | 0.178 | 0.209 | ss_cold |
+| THD, X 1 MHz 400 mVpp, Y 150 mV | dBc | at most -28 | -46.9 | -46.7 | -36.5 | ff_hot |
+| -3 dB bandwidth into 200 fF | MHz | at least 40 | 43.0 | 52.8 | 60.2 | ss_hot |
+| Wake-up to 1% | ns | at most 200 | 121.8 | 135.2 | 163.6 | ss_cold |
+| Ten-burst product against the bilinear fit | %FS | at most 3 | 0.74 | 0.80 | 1.00 | ss_cold |
+| FVF loop phase margin | deg | at least 45 | 57.9 | 59.3 | 61.6 | ff_cold |
+| CMFB loop phase margin | deg | at least 45 | 83.5 | 85.6 | 91.1 | ff_cold |
+| Model full scale against the transistors | % | at most 3 | 0.42 | 0.51 | 0.88 | ff_cold |
+| Output noise to 40 MHz, model, .noise estimate | uV rms | at most 1000 (stretch) | 820 | 881 | 974 | ss_hot |
+
+| Corner | Full scale (mV) | Nonlinearity (%FS) | THD (dBc) | Bandwidth (MHz) | Wake (ns) | Burst (%FS) |
+|---|---|---|---|---|---|---|
+| tt | 134.1 | 1.12 | -46.7 | 52.8 | 135.2 | 0.80 |
+| ss_cold | 153.6 | 1.42 | -45.3 | 53.3 | 163.6 | 1.00 |
+| ss_hot | 125.4 | 1.33 | -45.1 | 43.0 | 121.8 | 0.87 |
+| ff_cold | 132.7 | 1.01 | -46.9 | 60.2 | 126.3 | 0.74 |
+| ff_hot | 109.5 | 1.32 | -36.5 | 46.0 | 125.7 | 0.95 |
+
+At tt only, with 30 fixed-seed mismatch samples: X feedthrough at Y = 0 is 2.51 %FS as mean plus 3 sigma (limit
+4 %FS); the highest load node over all samples is 0.327 V; the output offset at X = Y = 0 is 8.4 %FS as mean plus
+3 sigma, against the project's own 3 %FS, which it does not meet (design notes, Rows still open). On wake no load
+node passes 0.344 V (ss_cold) before it settles.
+
+The stack margins (Vds - Vdsat of every device over the input grid) are rows of
+`signoff/notch_quad_schematic.toml`, on the schematic. M6 is 32 mV short of its 50 mV and the level-shift sinks 73 mV
+short at ff_hot, where the nonlinearity is 1.3 %FS (design notes, Rows still open).
 
 ![DC transfer at typical](transfer_tt.png)
 
-The plot is made by tools/plot_transfer.py from the transfer bench's grid at tt (extracted).
+![Output spectrum at typical](thd_tt.png)
+
+![AC response into 200 fF](ac.png)
+
+![Wake-up](wake.png)
+
+The plots come from `make plots` (tools/plot_datasheet.py over bench runs of `signoff sim`, extracted): the transfer
+grid and the THD spectrum at tt, the AC response at the five corners, and the wake at tt and ss_cold. In the wake
+plot pd falls at 100 ns with X = Y = +200 mV; the product overshoots before it settles, which is why the lane waits
+for ready.
+
+## Model
+
+A Python model (model/) composes block runs made inside the extracted circuit at each corner: the adders' gates
+against X and Y, the quad's drain-current law with its drains held, and the load and followers under a test current
+with their pole into 200 fF. Its full scale agrees with the transistors' within 0.42 to 0.88 % over the five corners
+(limit 3 %). Output noise at X = Y = 0 from .noise, integrated from 1 kHz to 40 MHz, is 820 to 974 uV rms (worst at
+ss_hot), an estimate against the 1 mV stretch goal. The long records are the model's (doc/model_records.md, `make
+model-records`): the deviation from the bilinear fit on a 41 x 41 grid, at most 1.15 %FS at tt, and the two-tone
+spectrum below. The model holds the static transfer and one pole only; the transistors' THD at 1 MHz is about 11 dB
+above its static value, so the model's intermodulation is a lower bound.
+
+![Two-tone spectrum from the model](model_twotone.png)
 
 ## Input common modes and their tolerance
 
-The lane's drivers centre X on vxcm (0.51 to 0.87 V over the corners) and Y on vycm (0.46 to 0.59 V), ±100 mV a
-side. A driver that sets the X common mode 15 mV off vxcm moves full scale by 1.6 to 1.9% (tt and ss_cold); a 10 mV
-supply droop, which vxcm follows, moves it by under 0.1% (``make xcm-tolerance``, schematic). Each reference pin may
-carry 100 fF of sense load (the benches load each with a 100 fF MIM and a MOS follower); it must not be loaded with
-current. Asleep, vxcm rises toward vdd - |Vtp| and vycm falls to 0 V; both settle within 30 ns of the wake edge.
+A driver that sets the X common mode 15 mV off vxcm moves full scale by 1.6 to 1.9% (tt and ss_cold); a 10 mV
+supply droop, which vxcm follows, moves it by under 0.1% (`make xcm-tolerance`, schematic). Asleep, vxcm rises toward
+vdd - |Vtp| and vycm falls to 0 V; both settle within 30 ns of the wake edge with 100 fF on each pin.
 
 ## Timing
 
 | Event | Time |
 |---|---|
-| pd falls to the product within 1% | 92 to 152 ns over the corners, extracted, with fs high for the first six clocks |
+| pd falls to the product within 1% | 122 to 164 ns over the corners, extracted, with fs high for six clocks |
 | burst rises to ready (nq_sleep) | 24 clocks, 240 ns at 100 MHz |
-| fs after burst rises (nq_sleep) | high for 6 clocks, 60 ns |
-| burst falls to pd | at once (asynchronous) |
+| burst rises to fs falling (nq_sleep) | 6 clocks, 60 ns |
+| burst falls to pd and ready | at once (asynchronous) |
 
-Without fs the wake-up at ss_cold exceeds 200 ns; drive fs from nq_sleep or hold it high for six clocks from the pd
-edge.
+Without fs the wake-up at ss_cold exceeds 200 ns. nq_sleep is checked in Icarus against a reference model of this
+protocol at every clock (tb/nq_sleep_tb.sv), passes a reset test with no unknown output, and goes through the stock
+OpenROAD flow on IHP SG13G2: 22 cells, routed with no violation, worst setup slack 4.26 ns and hold slack 0.146 ns
+over the slow and fast corners with a 5% derate, with rst_n and burst launched 300 ps after the rising clock edge
+(`signoff run signoff/notch_quad.toml`, benches logic_bench, logic_reset and logic_flow).
 
 ## Power
 
-| State | Figure |
-|---|---|
-| Awake, tt, X = Y = +200 mV | 166.0 uW, 138 uA from vdd plus the 10 uA reference |
-| Asleep, ff_hot | 0.229 uA into vdd and iref, analog part |
+From the supply bench of `signoff run signoff/notch_quad.toml` and `signoff sim` of the same bench at the other
+corners, extracted; the controller is nq_sleep synthesised onto the kit's standard cells and simulated as their
+transistors with the kit's layout extracted, clock running at 100 MHz.
+
+| State | Corner | Macro | Controller | Total | Limit |
+|---|---|---|---|---|---|
+| Awake, X = Y = +200 mV | tt | 166.0 uW (with the 10 uA reference) | 14.4 uW | 180.5 uW | at most 200 uW at tt |
+| Awake, X = Y = +200 mV | ff_cold, ff_hot | 196.4, 195.8 uW | 18.0, 18.7 uW | 214.4, 214.5 uW | |
+| Awake, X = Y = +200 mV | ss_cold, ss_hot | 136.8, 139.5 uW | 11.5, 11.6 uW | 148.3, 151.1 uW | |
+| Asleep, 100 clocks | ff_hot | 0.231 uA | 0.201 uA | 0.432 uA | at most 0.5 uA at ff_hot |
+| Asleep, 100 clocks | tt | 0.016 uA | 0.011 uA | 0.027 uA | |
+
+Asleep, the controller's clock passes one OR gate held high by the sleep state, so no flop toggles; at ff_hot its
+share is mostly the leakage of its 21 cells.
 
 ## What changed from the published 0.9 V design, and why
 
+Low Power CMOS Analog Multiplier (section III) reports its design at 0.9 V in a 0.18 um process with 10 kOhm loads:
+0.7% linearity error, 1.8% THD and 31.8 uW. Four things did not carry over to sg13_lv at 1.08 to 1.32 V.
+
+**Thresholds.** The sg13_lv nMOS threshold is 0.13 to 0.28 V and the pMOS one 0.30 to 0.41 V over the corners
+(`make char`, single devices; design notes, Device characterisation). In the FVF adder of section II.B the feedback
+device Mf's gate sits on M6's drain; with so low an nMOS threshold that node leaves M6 in triode (Vds - Vdsat of
+-54 mV at tt in the first prototype). Mf's gate is therefore held about 0.5 V below the FVF node by a buffer and an
+rppd level shift whose current grows with vdd and falling Vtn.
+
+**Departure from square law.** The cancellation of section II.A assumes Id = K(Vsg - |Vtp|)². At a 1.4 um quad
+length and 0.22 V of overdrive the model's fit of the extracted quad gives Id = K Vov² (1 + c1 Vov + c2 Vov²) with
+c1 = 0.82 /V and c2 = -0.56 /V² at tt, 15% above square law at the operating point; shorter devices depart further.
+With L = 1.4 um the nonlinearity is 1.01 to 1.42 %FS over the corners against the paper's 0.7%. The V-to-I devices
+that replace section II.C's input stage run at 0.17 V of overdrive for the same reason: at lower overdrive the
+low-current side reached weak inversion and the nonlinearity was 3.0% at ss_cold.
+
+**Headroom.** At 1.08 V the stack of V-to-I device, M6, quad and tail leaves tens of mV per device: the V-to-I
+devices keep 50 mV at ss_cold and M6 is 32 mV short at ff_hot (headroom bench, schematic), the trade recorded in the
+design notes. The quad sources share one pMOS tail instead of the supply, so the quad current no longer follows
+the supply.
+
+**Loads.** The paper's 10 kOhm resistors drive nothing. Here 21 kOhm of rppd a side (17 to 21 kOhm effective, model)
+with weak-inversion sinks under common-mode feedback keep the load nodes between the sinks' Vdsat plus 50 mV and
+0.35 V (highest 0.336 V, extracted), and pMOS followers drive the 200 fF next stage at 43 MHz or more.
+The supply, the references and the 200 fF stage raise the power from 31.8 uW to 180.5 uW at typical, the controller included.
+
 | Published design | notch-quad | Reason |
 |---|---|---|
-| Quad sources at VDD | One shared pMOS tail, quad well on VS | The quad current would follow the 1.08 to 1.32 V supply; the common source node cancels in the product |
-| X through a halver into one pMOS current source per adder | One pMOS V-to-I device per adder, centred on the macro's own X reference vxcm | The adder current is set by the bias at every corner; an X pair of the plan did not fit at 1.08 V |
-| Mf's gate on the FVF node | Mf's gate about 0.5 V below the FVF node, through a buffer and an rppd level shift whose current grows with vdd and falling Vtn | sg13_lv thresholds (0.12 to 0.28 V) leave M6 in triode otherwise; the buffer keeps the shift current out of M6, so the X gain is sqrt(K5/K6) exactly |
+| Quad sources at VDD | One shared pMOS tail, quad well on VS | The quad current would follow the 1.08 to 1.32 V supply |
+| X through an input stage into each adder | One pMOS V-to-I device per adder, centred on vxcm | The adder current is set by the bias at every corner |
+| Mf's gate on the FVF node | Mf's gate about 0.5 V below it, through a buffer and an rppd shift | Low nMOS thresholds leave M6 in triode otherwise |
 | Fixed Y common mode | Y centred on the macro's M6 replica vycm | M6's drain margin would fall by twice any fall in Vtn |
-| Short-channel quad | Quad L of 1.4 um at 0.22 V overdrive | The square-law cancellation is the linearity; the nonlinearity is 1.0 to 1.4 %FS |
-| 10 kOhm load, no buffer | 21 kOhm rppd a side with weak-inversion sinks under CMFB, vcmr centred on the sinks' window, pMOS followers into 200 fF | RL sets the gain while the load nodes stay between the sinks' Vdsat plus 50 mV and 0.35 V |
-| 0.9 V supply, 31.8 uW | 1.08 to 1.32 V, 166 uW at typical | The thresholds, the 200 fF next stage and the references |
-
-## Using the macro
-
-Centre xp and xn on vxcm and yp and yn on vycm, each input ±100 mV about its reference, from drivers that sense the
-references without loading them. Feed 10 uA into iref (the pin sits at 0.44 to 0.74 V). Raise pd to sleep. On wake,
-lower pd and raise fs for six clocks, as nq_sleep does; nq_sleep raises ready 24 clocks after burst rises, and the
-product is then within 1% of its final value at every corner.
+| Short-channel quad | Quad L 1.4 um at 0.22 V overdrive | The square-law cancellation is the linearity |
+| 10 kOhm loads, no buffer | 21 kOhm rppd, sinks under CMFB, pMOS followers into 200 fF | Gain, a bounded load window and the next stage |
+| Always on | Sleep controller, power gating, wake boosts on fs | The lane sleeps between bursts |
