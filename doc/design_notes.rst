@@ -483,7 +483,9 @@ None meets both M6 and the V-to-I devices; the shift sinks stay short in every o
 is. Attempts 6 and 8 bring M6 within about 10 mV but need the adders redrawn and the loop bench's ff_hot run
 mended; they are the next step if the margin is wanted. The nonlinearity at ff_hot, where M6 is short, is 1.3 %FS.
 
-**Output offset (12.4 %FS as mean plus 3 sigma at tt, extracted; 3 %FS asked).** (1) The first cut: 20.2 %FS.
+**Output offset (8.4 %FS as mean plus 3 sigma at tt, extracted; 3 %FS asked).** The figure was 12.4 %FS with the
+same offset devices before the sink-line boost: its two new devices change the draws of every sample, and the
+estimate from 30 samples moves that much. (1) The first cut: 20.2 %FS.
 (2) The sinks' share cut from 72 to 35%, the quad at 10 um2, M6 at 14.5 um2, the level-shift devices out of M6's
 current: 10.3 %FS on the schematic, 12.4 %FS extracted. (3) Larger M6: the FVF loop fell under 45 deg. The split
 by device group (above) leaves no group that reaches 3 %FS by area within the loop's margin; an offset-storing mode
