@@ -34,18 +34,11 @@ module nq_sleep_reset_tb;
     end
   endtask
 
-  task automatic cycle(input logic next_rst_n, input logic next_burst);
-    @(posedge clk);
-    #0.2 sample("after the rising edge");
-    #(LAUNCH - 0.2) rst_n = next_rst_n;
-    burst = next_burst;
-    #0.2 sample("after the launch");
-    #(PERIOD / 2) sample("in the low half");
+  task automatic observe(input string when);
+    sample(when);
   endtask
 
-  task automatic hold(input int cycles, input logic next_rst_n, input logic next_burst);
-    repeat (cycles) cycle(next_rst_n, next_burst);
-  endtask
+`include "nq_sleep_drive.svh"
 
   initial begin
     // Inputs and flops start unknown; the lane asserts reset before it drives burst.

@@ -74,19 +74,11 @@ module nq_sleep_tb;
     return $unsigned($random(seed)) % n;
   endfunction
 
-  // Each clock: the outputs after the rising edge, after the lane's launch, and in the low half.
-  task automatic cycle(input logic next_rst_n, input logic next_burst);
-    @(posedge clk);
-    #0.2 check("after the rising edge");
-    #(LAUNCH - 0.2) rst_n = next_rst_n;
-    burst = next_burst;
-    #0.2 check("after the launch");
-    #(PERIOD / 2) check("in the low half");
+  task automatic observe(input string when);
+    check(when);
   endtask
 
-  task automatic hold(input int cycles, input logic next_rst_n, input logic next_burst);
-    repeat (cycles) cycle(next_rst_n, next_burst);
-  endtask
+`include "nq_sleep_drive.svh"
 
   initial begin
     if (!$value$plusargs("seed=%d", seed)) seed = SEED;

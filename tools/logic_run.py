@@ -38,7 +38,7 @@ def simulate(top, testbench, rtl, wake, fast, work):
         raise FigureError("iverilog or vvp not found on PATH")
     exe = Path(work) / f"{top}_{wake}_{fast}.vvp"
     compiled = subprocess.run(
-        [iverilog, "-g2012", "-Wall", "-Wno-timescale", "-s", top, f"-P{top}.WAKE_CYCLES={wake}",
+        [iverilog, "-g2012", "-Wall", "-Wno-timescale", "-I", str(Path(testbench).parent), "-s", top, f"-P{top}.WAKE_CYCLES={wake}",
          f"-P{top}.FAST_CYCLES={fast}", "-o", str(exe), str(testbench), str(rtl)],
         capture_output=True, text=True)
     if compiled.returncode != 0:
