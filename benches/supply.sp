@@ -7,7 +7,8 @@
 * then 150 clocks asleep
 .param tclk=10n tb={5n+5*tclk+0.3n} tq={5n+50*tclk+0.3n} tf={5n+95*tclk+0.3n} tr=4n
 * averaging windows: 20 clocks at the end of each active phase, 100 clocks from 50 clocks after sleep
-* At tt the sleep current still halves between 0.3 and 1.2 us after the edge; the two halves are printed.
+* At tt the sleep current still falls by about a fifth from the first half of the window to the second; both
+* halves are printed.
 .param t0a={tq-20*tclk} t0b={tq} tfa={tf-20*tclk} tfb={tf} tsa={tf+50*tclk} tsb={tf+150*tclk}
 .param tstop={tsb+1n}
 .csparam vdd_v={vdd} tclk={tclk} tq={tq} tf={tf} t0a={t0a} t0b={t0b} tfa={tfa} tfb={tfb} tsa={tsa} tsb={tsb} tstop={tstop}

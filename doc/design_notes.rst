@@ -263,11 +263,11 @@ corner, extracted:
      - Noise to 40 MHz (uV rms)
    * - tt
      - 134.75 / 134.08
-     - 0.51
+     - 0.50
      - 0.530
      - 0.876
      - 18.90
-     - 70.4
+     - 70.3
      - 881
    * - ss_cold
      - 154.76 / 153.61
@@ -328,10 +328,12 @@ For the power-down figure (design review, R10 and R12) ``make cells`` synthesise
 standard cells (21 cells, five flops with asynchronous reset) and tools/cells_spice.py writes it as a subcircuit of
 the kit's cell netlists; a read-back checks that pd comes from one NAND of rst_n and burst, that gclk comes from one
 OR of clk and pd and that only the flops sit on gclk. The supply bench runs it on a supply of its own at every
-corner with the clock running. At ff_hot the power-down current is 0.435 uA: 0.231 uA of the macro and 0.204 uA of
-the controller, of which the cells leak 0.170 uA, the clock through the OR gate adds 16 nA and the two output
-inverter pairs 12 nA (a scratch deck of the controller alone). That leaves 65 nA under the limit. At tt it is
-0.027 uA. Awake, the controller draws 13.7 uW at tt, which the active power counts. ``make burst-cells`` runs the
+corner with the clock running, and the main configuration lists the kit cells with the kit's layout, so they are
+simulated extracted. At ff_hot the power-down current is 0.432 uA: 0.231 uA of the macro and 0.201 uA of the
+controller (supply bench, ``make signoff``). That leaves 68 nA under the limit. A scratch deck of the controller
+alone, with the cells unextracted, split its 0.204 uA then: the cells leak 0.170 uA, the clock through the OR gate
+adds 16 nA and the two output inverter pairs 12 nA. At tt the power-down current is 0.027 uA. Awake, the controller
+draws 14.4 uW at tt, which the active power counts. ``make burst-cells`` runs the
 burst bench once at tt with these transistors in place of d_cosim: 0.798 %FS against 0.798 %FS with d_cosim, the
 ten settled products within 0.1 uV of each other.
 
@@ -523,6 +525,21 @@ tried; 6 keeps every node at its settled highest value at all five corners on th
 measured with the quad attached, counted the quad's drain conductance a second time. Fix: the quad is fitted with its
 drains held at rest and channel-length modulation in its law, and the load is fitted to the whole current into its
 nodes: 0.4 to 0.9% at the five corners.
+
+**The second planted circuit fault, first drawn in the layout, was caught by LVS.** Load segments drawn 16.2 um
+long took full scale at ff_hot to 92.6 mV on the extracted circuit, but signoff's LVS compares the merged rppd length
+of each side and failed first, which the layout fault already covers. Fix: the same slip is planted in the
+schematic, where the full-scale row catches it.
+
+**The sink-line boost's switch broke Metal2 spacing as drawn by the generator.** The kit generator's 1/0.13 um nMOS
+has short, staggered source and drain strips: its Metal2 gate pad came 0.175 um from a strip (0.21 um needed) and
+the Via2s sit 0.2 um off centre. Fix: the gate pad stays on Metal1 and the vias follow the strips
+(layout/nq_load.tcl).
+
+**The model's decks stopped at the hot corners.** With the configuration's KLU the DC sweeps reported singular
+matrices at the off wake-boost nodes, and with the sparse solver the first operating point went singular at the
+load resistors' inner nodes at the hot corners. Fix: the decks select the sparse solver and a 1 TOhm shunt on every
+node, as the loop benches do.
 
 **The clock gate's hold check read 10.4 ns.** OpenSTA took the OR gate's inferred hold check against the rising edge
 a cycle before the launch. Fix: a -1 hold multicycle through the gate's sleep input, so the check is against the

@@ -337,8 +337,8 @@ Status after the sink-line boost, the model and the controller's checks
   164 ns (wake bench at the five corners, extracted). vcmr still overshoots for about 10 ns; it no longer reaches
   the load nodes.
 * R10 and R12 were tested: the supply bench runs nq_sleep, synthesised onto the kit's standard cells, as their
-  transistors with the clock running. The power-down current at ff_hot is 0.435 uA, 0.231 uA of it the macro's and
-  0.204 uA the controller's, and the gated clock stays high while asleep (the bench fails otherwise).
+  transistors with the clock running. The power-down current at ff_hot is 0.432 uA, 0.231 uA of it the macro's and
+  0.201 uA the controller's, and the gated clock stays high while asleep (the bench fails otherwise).
 * R11 was tested: the logic bench's directed cases (a burst high through reset, a short burst then a long one, a
   burst toggling every clock, reset in the middle of a wake) and a fixed-seed random sequence give no failure at
   four parameter pairs, and a planted slip (the counter not cleared asleep) is caught.

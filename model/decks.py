@@ -25,9 +25,12 @@ vfs fs 0 0
 
 SPAN = 0.2
 ADDER_STEP = 0.025
+# the gates move about 0.14 V either way from rest over the input range
 QUAD_OFFSET = 0.18
 QUAD_STEP = 0.03
-LOAD_CURRENT = 6e-6
+# +-4.5 uA a side swings the output past the largest full scale (154 mV at ss_cold), so the load's fit is not
+# extrapolated at full scale
+LOAD_CURRENT = 9e-6
 LOAD_STEP = 0.5e-6
 NOISE_START = 1e3
 NOISE_STOP = 40e6

@@ -70,7 +70,7 @@ are over the five corners, typical is tt.
 | Ten-burst product against the bilinear fit | %FS | at most 3 | 0.74 | 0.80 | 1.00 | ss_cold |
 | FVF loop phase margin | deg | at least 45 | 57.9 | 59.3 | 61.6 | ff_cold |
 | CMFB loop phase margin | deg | at least 45 | 83.5 | 85.6 | 91.1 | ff_cold |
-| Model full scale against the transistors | % | at most 3 | 0.42 | 0.51 | 0.88 | ff_cold |
+| Model full scale against the transistors | % | at most 3 | 0.42 | 0.50 | 0.88 | ff_cold |
 | Output noise to 40 MHz, model, .noise estimate | uV rms | at most 1000 (stretch) | 820 | 881 | 974 | ss_hot |
 
 | Corner | Full scale (mV) | Nonlinearity (%FS) | THD (dBc) | Bandwidth (MHz) | Wake (ns) | Burst (%FS) |
