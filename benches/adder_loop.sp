@@ -1,16 +1,22 @@
-* notch-quad adder_loop: FVF loop gain by double injection at each Mf gate, 3 x 3 input points
-* Run by benches/loop_break.py, which cuts each Mf gate from gf (return side) onto gb (forward side) and adds
-* vbrk_gbN gbN gfN and ibrk_gbN 0 gbN, inside nq_adders on the schematic or inside the flat extracted top.
-*@break nq_adders gb1 XMf1:2 || notch_quad gb1 gates@xadd_gf1
-*@break nq_adders gb2 XMf2:2 || notch_quad gb2 gates@xadd_gf2
-*@break nq_adders gb3 XMf3:2 || notch_quad gb3 gates@xadd_gf3
-*@break nq_adders gb4 XMf4:2 || notch_quad gb4 gates@xadd_gf4
+* notch-quad adder_loop: FVF loop gain by double injection at each regulator's input Ma, 3 x 3 input points
+* Run by benches/loop_break.py, which cuts each Ma gate from f (return side) onto gb (forward side) and adds
+* vbrk_gbN gbN fN and ibrk_gbN 0 gbN, inside nq_adders on the schematic or inside the flat extracted top.
+* Every loop of the adder passes Ma's gate but the fast one through Cl, which stays closed and is stable on its own.
+* A cut at Mf's gate would leave the regulator and Cl closed as a positive loop, and its return ratio would carry a
+* right-half-plane pole that makes the margin read there meaningless.
+*@break nq_adders gb1 XMa1:2 || notch_quad gb1 gates@xadd_f1
+*@break nq_adders gb2 XMa2:2 || notch_quad gb2 gates@xadd_f2
+*@break nq_adders gb3 XMa3:2 || notch_quad gb3 gates@xadd_f3
+*@break nq_adders gb4 XMa4:2 || notch_quad gb4 gates@xadd_f4
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/drivers_dc.inc
 vpd pd 0 0
 vfs fs 0 0
 * rp2 of the load resistors went singular in the first operating point at ss_hot; a 1 TOhm shunt a node fixes it
 .option rshunt=1e12
+* KLU reports singular matrices at the PSP noise nodes in the repeated operating points at ss_hot; the sparse
+* solver does not, and these AC runs are short
+.option sparse
 
 .control
 set num_threads=1

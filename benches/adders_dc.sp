@@ -1,6 +1,6 @@
 * nq_adders DC: X gain and Y gain of the adders from small differential steps
 * The bias lines come as nq_bias makes them: vbp from a diode of four p-units fed 5 uA, vbn from a diode of eight
-* n-units fed 10 uA, vbs from a one-n-unit diode fed 1.5 uA, vbq from a two-p-unit diode fed the same 1.5 uA.
+* n-units fed 10 uA.
 * X is centred on a V-to-I replica equal to Mv fed 3.75 uA, Y on 0.55 V. Each gate drives a pMOS of the quad's size
 * with its source at 0.8 V. The diodes and the replica run from a separate supply, so that vdd carries the block's
 * current alone.
@@ -15,10 +15,6 @@ ibp vbp 0 5u
 xbp vbp vbp vddr vddr sg13_lv_pmos w=4u l=0.5u ng=4
 ibn vddr vbn 10u
 xbn vbn vbn vss vss sg13_lv_nmos w=16u l=1u ng=8
-ibs vddr vbs 1.5u
-xbs vbs vbs vss vss sg13_lv_nmos w=2u l=1u ng=1
-ibq vbq 0 1.5u
-xbq vbq vbq vddr vddr sg13_lv_pmos w=2u l=0.5u ng=2
 
 * inputs: vxp, vxn and vyp, vyn put half of a differential step on each side
 ixr xcm 0 3.75u
@@ -29,7 +25,7 @@ vycm ycm 0 0.55
 vyp yp ycm 0
 vyn yn ycm 0
 
-xdut vdd vss xp xn yp yn g1 g2 g3 g4 vbp vbn vbs vbq pd fs nq_adders
+xdut vdd vss xp xn yp yn g1 g2 g3 g4 vbp vbn pd fs nq_adders
 
 * quad gates: 7.3/1.4 um pMOS, source and well at 0.8 V, drain at 0.25 V
 vqs qs 0 0.8

@@ -9,6 +9,9 @@ vpd pd 0 0
 vfs fs 0 0
 * the load resistors' inner nodes went singular in the first operating point at ss_hot; a 1 TOhm shunt a node fixes it
 .option rshunt=1e12
+* KLU reports singular matrices at the PSP noise nodes in the repeated operating points at ff, 1.08 V, 85 C; the
+* sparse solver does not, and these AC runs are short
+.option sparse
 
 .control
 set num_threads=1

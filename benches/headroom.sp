@@ -1,5 +1,6 @@
-* notch-quad headroom: Vds - Vdsat of every stack over the 9 x 9 DC grid of X and Y (schematic: reads device
-* operating points, which the renumbered devices of an extracted netlist don't keep)
+* notch-quad headroom: Vds - Vdsat of every stack over the 9 x 9 DC grid of X and Y, and the balance of the FVF
+* nodes' regulators (schematic: reads device operating points, which the renumbered devices of an extracted netlist
+* don't keep)
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/drivers_dc.inc
 vpd pd 0 0
@@ -7,7 +8,7 @@ vfs fs 0 0
 .option reltol=1e-4
 .control
 set num_threads=1
-echo "x y vloadp vloadn tail_a tail_b quad1 quad2 quad3 quad4 vtoi1 vtoi2 vtoi3 vtoi4 m6_1 m6_2 m6_3 m6_4 shift1 shift2 shift3 shift4 sink_p sink_n foll_p foll_n" > margins.dat
+echo "x y vloadp vloadn tail_a tail_b quad1 quad2 quad3 quad4 vtoi1 vtoi2 vtoi3 vtoi4 m6_1 m6_2 m6_3 m6_4 bal1 bal2 bal3 bal4 sink_p sink_n foll_p foll_n" > margins.dat
 
 * grid, X outer
 let ix = 0
@@ -44,15 +45,35 @@ while ix < 9
     let m6_2 = abs(@n.xdut.xadd.xm62.nsg13_lv_nmos[vds]) - @n.xdut.xadd.xm62.nsg13_lv_nmos[vdss]
     let m6_3 = abs(@n.xdut.xadd.xm63.nsg13_lv_nmos[vds]) - @n.xdut.xadd.xm63.nsg13_lv_nmos[vdss]
     let m6_4 = abs(@n.xdut.xadd.xm64.nsg13_lv_nmos[vds]) - @n.xdut.xadd.xm64.nsg13_lv_nmos[vdss]
-    let shift1 = abs(@n.xdut.xadd.xms1.nsg13_lv_nmos[vds]) - @n.xdut.xadd.xms1.nsg13_lv_nmos[vdss]
-    let shift2 = abs(@n.xdut.xadd.xms2.nsg13_lv_nmos[vds]) - @n.xdut.xadd.xms2.nsg13_lv_nmos[vdss]
-    let shift3 = abs(@n.xdut.xadd.xms3.nsg13_lv_nmos[vds]) - @n.xdut.xadd.xms3.nsg13_lv_nmos[vdss]
-    let shift4 = abs(@n.xdut.xadd.xms4.nsg13_lv_nmos[vds]) - @n.xdut.xadd.xms4.nsg13_lv_nmos[vdss]
+    let ia = @n.xdut.xadd.xma1.nsg13_lv_nmos[ids]
+    let ib = @n.xdut.xadd.xmb1.nsg13_lv_nmos[ids]
+    let bal1 = ia/(ia + ib)
+    if ib < ia
+      let bal1 = ib/(ia + ib)
+    end
+    let ia = @n.xdut.xadd.xma2.nsg13_lv_nmos[ids]
+    let ib = @n.xdut.xadd.xmb2.nsg13_lv_nmos[ids]
+    let bal2 = ia/(ia + ib)
+    if ib < ia
+      let bal2 = ib/(ia + ib)
+    end
+    let ia = @n.xdut.xadd.xma3.nsg13_lv_nmos[ids]
+    let ib = @n.xdut.xadd.xmb3.nsg13_lv_nmos[ids]
+    let bal3 = ia/(ia + ib)
+    if ib < ia
+      let bal3 = ib/(ia + ib)
+    end
+    let ia = @n.xdut.xadd.xma4.nsg13_lv_nmos[ids]
+    let ib = @n.xdut.xadd.xmb4.nsg13_lv_nmos[ids]
+    let bal4 = ia/(ia + ib)
+    if ib < ia
+      let bal4 = ib/(ia + ib)
+    end
     let sink_p = abs(@n.xdut.xload.xm1.nsg13_lv_nmos[vds]) - @n.xdut.xload.xm1.nsg13_lv_nmos[vdss]
     let sink_n = abs(@n.xdut.xload.xm2.nsg13_lv_nmos[vds]) - @n.xdut.xload.xm2.nsg13_lv_nmos[vdss]
     let foll_p = abs(@n.xdut.xload.xm20.nsg13_lv_pmos[vds]) - @n.xdut.xload.xm20.nsg13_lv_pmos[vdss]
     let foll_n = abs(@n.xdut.xload.xm21.nsg13_lv_pmos[vds]) - @n.xdut.xload.xm21.nsg13_lv_pmos[vdss]
-    echo "$&vxv $&vyv $&vlp $&vln $&tail_a $&tail_b $&quad1 $&quad2 $&quad3 $&quad4 $&vtoi1 $&vtoi2 $&vtoi3 $&vtoi4 $&m6_1 $&m6_2 $&m6_3 $&m6_4 $&shift1 $&shift2 $&shift3 $&shift4 $&sink_p $&sink_n $&foll_p $&foll_n" >> margins.dat
+    echo "$&vxv $&vyv $&vlp $&vln $&tail_a $&tail_b $&quad1 $&quad2 $&quad3 $&quad4 $&vtoi1 $&vtoi2 $&vtoi3 $&vtoi4 $&m6_1 $&m6_2 $&m6_3 $&m6_4 $&bal1 $&bal2 $&bal3 $&bal4 $&sink_p $&sink_n $&foll_p $&foll_n" >> margins.dat
     let iy = iy + 1
   end
   let ix = ix + 1

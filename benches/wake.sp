@@ -5,8 +5,8 @@
 * pd through an inverter of kit MOS: pdb rises at 100 ns, so pd falls with a CMOS edge
 vpdb pdb 0 pwl(0 0 100n 0 100.05n {vdd})
 xpd pd pdb vdd vss lane_inv
-* fs high for the controller's six fast clocks after the edge
-vfsb fsb 0 pwl(0 {vdd} 100n {vdd} 100.05n 0 160n 0 160.05n {vdd})
+* fs high for the controller's seven fast clocks after the edge
+vfsb fsb 0 pwl(0 {vdd} 100n {vdd} 100.05n 0 170n 0 170.05n {vdd})
 xfs fs fsb vdd vss lane_inv
 cw_fs fs vss 20f
 cw_pd pd vss 20f

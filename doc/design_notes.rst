@@ -16,14 +16,24 @@ switch. Four flipped-voltage-follower adders form the gate voltages g = y + a x 
 * **X enters through one pMOS V-to-I device per FVF** (Mv, 4/1.5 um at 3.75 uA), centred on vxcm, the gate of a
   full-size replica of Mv. M6 (5.8/2.5 um) turns the current back into a gate voltage with a = sqrt(K5/K6), about
   0.53.
-* **M6 carries exactly the V-to-I current.** Mf's gate sits about 0.5 V below the FVF node f so that M6 stays
-  saturated. A unity buffer of f (an nMOS pair on one n-unit) drives the level-shift resistor Rl (345 um of rppd);
-  the shift current (about 3 uA) has its own sink Ms on vbs and its own source Mr on vbq, so the buffer carries no
-  output current and nothing but Mv and M6 touches f. A 49 fF MIM bypasses Rl and a 64 fF MIM on f sets the loop's
-  dominant pole.
-* **The shift current grows with vdd and falling Vtn.** It is (vdd - Vgs)/Rv through a one-unit diode, so the shift
-  is 0.42 to 0.55 V over the corners: M6 needs more at the fast corners, Mv less at the slow ones.
-* **A wake boost** of 4 p-units into each f node is switched on while fs is high (six clocks after the pd edge).
+* **M6 carries exactly the V-to-I current.** Nothing but Mv and M6 draws from the FVF node f, so at low frequency
+  M6 carries the V-to-I current whatever Mf's gate voltage gf must be.
+* **f is held at vfr by a regulator.** A slow transconductor compares f with vfr and drives Mf's gate gf: an nMOS
+  pair (Ma on f, Mb on vfr, 1/1 um) with a tail of about 1 uA on each side and 200 um of rhigh (about 0.5 MOhm)
+  between the two sources, whose side currents are mirrored into gf, one pulling up and one pulling down. The
+  degeneration sets the transconductance near 1.3 uS, so the regulation crosses over at 4 to 7 MHz; a 73 fF MIM Cl
+  from f to gf carries the fast part of the FVF loop, and a 96 fF MIM Cf on f is that loop's dominant pole. gf goes
+  wherever Mf needs it, 0.15 to 0.45 V over the corners and the input range, with no level shift and no current
+  drawn out of it.
+* **vfr is the switching point of a replica.** A 5/4 um pMOS from vda, diode-connected, against two stacked 1/4 um
+  nMOS diodes: vfr sits where the pMOS current equals the stack's. Two nMOS thresholds against one pMOS threshold
+  cancel the process spread, and their temperature slopes cancel too, so vfr is 0.65 to 0.68 V at every corner of
+  1.08 V (ss_cold, ss_hot, and ff at 85 C) and rises by about half the supply step (0.74 V at tt, 0.83 to 0.85 V at
+  1.32 V). That is the middle of f's window: M6 needs f above the highest gate plus its Vdsat and 50 mV, about
+  0.58 V at worst, and the V-to-I device needs f below vda less its Vdsat at 8 uA and 50 mV, about 0.76 V at 1.08 V.
+* **Mf is 3.5/0.5 um**, a quarter of its old width, so gf stays at 0.15 V or more at ff_hot, where the
+  regulator's pull-down mirror must stay near saturation.
+* **A wake boost** of 4 p-units into each f node is switched on while fs is high (seven clocks after the pd edge).
 * **The load** is 21 kOhm of rppd a side in four interleaved segments, with two 40/2 um weak-inversion sinks (7 uA)
   under CMFB. vcmr is the middle of the load window: a stacked edge replica of the sinks (Mt over Mb, which tracks
   their Vdsat) plus a drop over Rh fed by 3 p-units and by half a unit of the shift reference, a share that does
@@ -37,8 +47,8 @@ Every bias mirror is whole units of one finger a polarity: an n-unit is a 2/1 um
 copy of the shift reference). Matched devices are separate instances, never m copies. The V-to-I replica and the M6
 replica are full-size copies of Mv and M6, finger for finger.
 
-The adder gain (Y to gate) is 0.87 to 0.88 and the follower gain about 0.986 over the corners; the X gain a is 0.50
-to 0.55 (nq_adders' own row, extracted).
+The adder gain (Y to gate) is 0.87 to 0.88 and the follower gain about 0.986 over the corners (model bench,
+extracted); the X gain a is 0.53 to 0.58 (nq_adders' own row, extracted at tt, ss_cold and ff_hot).
 
 Load window
 -----------
@@ -66,34 +76,35 @@ whatever their size, so the window is 0.15 to 0.35 V cold and 0.18 to 0.35 V hot
      - Highest node (V)
      - Sinks' Vds - Vdsat (mV)
    * - tt
-     - 134.0
-     - 0.178
-     - 0.313
-     - 61
+     - 137.7
+     - 0.176
+     - 0.316
+     - 59
    * - ss_cold
-     - 153.5
-     - 0.159
-     - 0.315
-     - 52
+     - 157.9
+     - 0.157
+     - 0.317
+     - 50
    * - ss_hot
-     - 125.3
-     - 0.208
-     - 0.336
-     - 73
+     - 129.6
+     - 0.207
+     - 0.338
+     - 70
    * - ff_cold
-     - 132.6
-     - 0.165
-     - 0.300
-     - 58
+     - 136.0
+     - 0.164
+     - 0.302
+     - 56
    * - ff_hot
-     - 109.5
-     - 0.208
-     - 0.319
-     - 71
+     - 114.5
+     - 0.206
+     - 0.322
+     - 69
 
-transfer and headroom on the schematic (the load nodes are the same extracted, which is C only). The crossings
+Full scale and the sinks' margin from transfer and headroom on the schematic, the load nodes from the extracted
+transfer (the same, since extraction is of capacitance only). The crossings
 keep every row (doc/crossings.md). With mismatch the window is not wide enough at the slow corners (design review,
-R20): it is full at ss_hot above and ss_cold below, and the full-scale spread of 1.40:1 over the corners, which
+R20): it is full at ss_hot above and ss_cold below, and the full-scale spread of 1.38:1 over the corners, which
 follows rppd (±10%) and the mobility's temperature coefficient, leaves no room to move vcmr.
 
 Stack table
@@ -112,62 +123,61 @@ schematic), in mV. The project asks 50 mV everywhere.
      - ff_cold
      - ff_hot
    * - Quad tail
-     - 263
-     - 116
-     - 90
-     - 437
-     - 417
+     - 260
+     - 117
+     - 88
+     - 434
+     - 410
    * - Quad devices
-     - 174
-     - 227
-     - 162
-     - 152
-     - 86
+     - 171
+     - 221
+     - 158
+     - 151
+     - 87
    * - V-to-I devices
-     - 148
-     - 50
-     - 67
-     - 234
-     - 265
+     - 191
+     - 166
+     - 131
+     - 237
+     - 193
    * - FVF followers M6
-     - 148
-     - 168
-     - 49
-     - 209
-     - -32
-   * - Level-shift sinks Ms
-     - 53
-     - 140
-     - 31
-     - 38
-     - -73
+     - 233
+     - 166
+     - 119
+     - 338
+     - 299
    * - Load sinks
-     - 61
-     - 52
-     - 73
-     - 58
-     - 71
+     - 59
+     - 50
+     - 70
+     - 56
+     - 69
    * - Output followers
-     - 435
-     - 490
-     - 450
-     - 402
-     - 350
+     - 433
+     - 488
+     - 448
+     - 400
+     - 349
 
-The FVF node f must sit above the highest gate by M6's Vdsat and below vdd by Mv's. The shift that sets it grows
-with vdd and falling Vtn, which gains about 80 mV at ff_hot over a constant shift, but the V-to-I devices at ss_cold
-cap it: M6 stays 32 mV short at ff_hot, where the nonlinearity is 1.3 %FS. The level-shift sinks sit on Mf's gate,
-0.07 V at ff_hot; their current only sets the shift, and the buffer keeps their error off g.
+The FVF node f sits at vfr, which leaves M6 119 mV and the V-to-I devices 131 mV at their tightest corner, ss_hot.
+Each regulator runs balanced: the smaller half of its pair carries at least 0.486 of the pair's current at every
+grid point and corner (regulator_balance, 0.25 asked), so it is far from the rail at which the old f-node buffer
+lost f. The margins of the regulator's own devices are not rows: in weak inversion their Vdsat is about 0.1 V, and
+at the ends of the 11 x 11 grid Ma keeps at least 40 mV (ss_hot) and the pull-down mirror Meb sits at the edge of
+saturation at ff_hot (-4 mV), where gf is lowest, which only shifts f by a few mV (scratch grid on the schematic,
+inputs centred).
 
 Input common modes
 ------------------
 
 The X and Y drivers centre their inputs on vxcm and vycm. vxcm ranges from 0.51 V (ss_cold) to 0.87 V (ff_hot) and
-vycm from 0.46 to 0.59 V. Moving the X common mode 15 mV low or high moves full scale by -1.6 and +1.7% at tt and
-by -1.8 and +1.9% at ss_cold; vdd 10 mV low moves it by 0.06% at tt and 0.07% at ss_cold when the drivers track
-vxcm (``make xcm-tolerance``, schematic). In the first cut the X gain moved 1.4% per 10 mV, because M6 carried
-1.3 uA that did not follow the X replica; now M6 carries exactly the V-to-I current and what remains is the V-to-I
-device's own departure from square law.
+vycm from 0.46 to 0.59 V. The benches' single-stage followers put X within 0.6 mV of vxcm but Y 8 mV (tt) to 22 mV
+(ff_hot) above vycm; the lanes bench drives both from two-stage followers of kit MOS without mismatch, within 0.2
+mV, so its rows judge the lane as the datasheet asks it to be driven. Moving the X common mode 15 mV low or high
+moves full scale by -1.6 and +1.7% at tt and by -1.7 and +1.8% at ss_cold; vdd 10 mV low moves it by 0.04% at tt and
+0.02% at ss_cold when the drivers track vxcm (``make xcm-tolerance``, extracted). In the first cut the X gain moved
+1.4% per 10 mV, because M6 carried 1.3 uA that did not follow the X replica; now M6 carries exactly the V-to-I
+current and what remains is the V-to-I device's own departure from square law.
 
 Output offset
 -------------
@@ -182,61 +192,63 @@ mismatch off (mm_ok=0) outside one device group at a time; signoff computes the 
      - Offset sigma (mV)
      - Sigma (%FS)
    * - FVF followers M6
-     - 2.29
-     - 1.72
-   * - Buffers and level shift (Ma, Mb, Mm, Mo, Mt, Ms, Mr, Rl)
-     - 2.22
-     - 1.67
+     - 3.03
+     - 2.17
    * - Quad
-     - 1.87
-     - 1.39
+     - 2.44
+     - 1.78
+   * - Regulators of the FVF nodes (pair, tails, Rd, mirrors, reference)
+     - 1.97
+     - 1.42
    * - Load sinks M1, M2
-     - 1.45
-     - 1.09
+     - 1.89
+     - 1.37
    * - V-to-I devices
-     - 1.26
-     - 0.93
+     - 1.70
+     - 1.24
    * - Output followers and their sources
-     - 0.99
-     - 0.74
+     - 1.35
+     - 0.97
    * - Load resistors
      - 0.55
-     - 0.41
+     - 0.40
    * - FVF sinks Mf
-     - 0.19
-     - 0.14
+     - 0.07
+     - 0.05
    * - CMFB, quad tail, bias block
      - under 0.01
      - under 0.01
    * - All
-     - 3.84
-     - 2.69
+     - 5.58
+     - 4.28
 
 The first cut's split (design review, R17) put 4.7 mV in the sinks and 3.8 mV each in M6 and the level-shift sinks,
-9.5 mV in all. The sinks now carry 7 uA instead of 18 uA and the quad has twice the area. The level-shift devices no
-longer set M6's current, but the buffer's offset and the mismatch of the shift source against its sink move f, and
-f reaches the output through the V-to-I device's output conductance: that group is now as large as M6. M6 keeps
-14.5 um2, because larger M6 devices put enough gate capacitance on the quad gates to take the FVF loop under 45
-deg (failures below). With every device mismatched the feedthrough bench gives 10.3 %FS as mean plus 3 sigma on the
-schematic and 12.4 %FS extracted, against 20.2 %FS in the first cut. No group reaches 3 %FS by size alone: the quad
-and M6 would need about ten times their area, which the gates' capacitance and the FVF loop don't allow, and larger
-buffer devices load the FVF node in the same way. An offset-storing mode at wake is the step after the
-specification is built.
+9.5 mV in all. The sinks now carry 7 uA instead of 18 uA and the quad has twice the area. The regulators hold f at
+vfr within their own offset, which reaches the output through the V-to-I devices' output conductance and M6's, as
+the old buffers and level shift did (2.22 mV in the split before the regulators). The groups add as the sum of
+squares to about the whole. These are 30 samples a group, so each sigma is known to about 13%; the draws of every
+sample moved when the adders' device list changed, so the step from the previous split (3.84 mV in all) is partly
+that of the estimate. M6 keeps 14.5 um2, because larger M6 devices put enough gate capacitance on the quad gates to
+take the FVF loop under 45 deg (failures below). With every device mismatched the feedthrough bench gives the
+output offset in signoff/pending (extracted). No group reaches 3 %FS by size alone: the quad and M6 would need about
+ten times their area, which the gates' capacitance and the FVF loop don't allow. An offset-storing mode at wake is
+the step after the specification is built.
 
 Wake-up
 -------
 
-pd falls, iref reaches the stacked diodes and vbn, vbc, vbs, vbp and vbq come up in 20 to 40 ns; the X and Y
-replicas, at full size, settle vxcm and vycm with 100 fF of lane load on each within 30 ns of vbn. While fs is high
-(six clocks from the controller) two boosts run: 4 p-units into each FVF node, whose slowest adder (1.5 uA at
-X = +200 mV) alone took 150 ns to charge, and 6 p-units into the load sinks' gate line, about 1 pF, which the CMFB
-tails alone took 60 ns to raise while the quad current already flowed. The extracted circuit wakes in 122 to 164 ns
-(slowest at ss_cold, where the product overshoots and rings once after fs falls) and no load node passes its
-settled highest value: 0.344 V at most, at ss_cold (wake bench at the five corners, extracted). Without the sink-line
-boost the wake was 92 to 152 ns but a load node reached 0.41 V at ss_cold. At ff_hot the boost lifts the sink line
-to 0.245 V against 0.117 V settled, and the load nodes then climb back as the CMFB releases it: wake there went from
-92 to 126 ns. vcmr still overshoots to 0.45 to 0.74 V for about 10 ns after the edge; with the boost it no longer
-reaches the load nodes (below).
+pd falls, iref reaches the stacked diodes and vbn, vbc, vbs, vbp and vbq come up in 20 to 40 ns. The X and Y
+replicas, at full size, bring vxcm and vycm to within 1% of their steps with 100 fF of lane load on each: vxcm in 31
+to 44 ns after the pd edge and vycm, which rises from 0 V through the M6 replica and its rppd, in 76 to 128 ns
+(wake bench at the five corners, extracted, read from its record of the two pins). Both settle before ready rises.
+While fs is high (seven clocks from the controller) two boosts run: 4 p-units into each FVF node, whose slowest adder
+(about 1 uA at X = +200 mV) alone takes 150 ns to charge, and 6 p-units into the load sinks' gate line, about 1 pF,
+which the CMFB tails alone took 60 ns to raise while the quad current already flowed. The FVF nodes of the
+high-current adders overshoot to near vdd while vycm is still low and M6 is off; each regulator then brings its f
+back to vfr, and the product undershoots by 5 to 8% before it settles. The extracted circuit wakes in 116 to 165 ns
+(slowest at ff_hot and ss_cold) and no load node passes its settled highest value (wake bench at the five corners,
+extracted). vcmr still overshoots to 0.46 to 0.57 V, more than 20 mV over its settled level for 14 to 17 ns; with
+the sink-line boost it no longer reaches the load nodes.
 
 The model
 ---------
@@ -262,56 +274,60 @@ corner, extracted:
      - Pole (MHz)
      - Noise to 40 MHz (uV rms)
    * - tt
-     - 134.75 / 134.08
-     - 0.50
-     - 0.530
-     - 0.876
+     - 138.51 / 137.78
+     - 0.53
+     - 0.546
+     - 0.878
      - 18.90
-     - 70.3
-     - 881
+     - 69.7
+     - 1126
    * - ss_cold
-     - 154.76 / 153.61
-     - 0.75
-     - 0.518
+     - 159.26 / 158.01
+     - 0.79
+     - 0.532
      - 0.877
      - 20.54
-     - 66.3
-     - 842
+     - 66.1
+     - 1096
    * - ss_hot
-     - 125.89 / 125.36
-     - 0.42
-     - 0.557
-     - 0.865
+     - 130.24 / 129.67
+     - 0.44
+     - 0.577
+     - 0.868
      - 21.16
-     - 60.6
-     - 974
+     - 59.9
+     - 1286
    * - ff_cold
-     - 133.88 / 132.72
-     - 0.88
-     - 0.515
-     - 0.881
+     - 137.36 / 136.10
+     - 0.92
+     - 0.529
+     - 0.884
      - 17.13
-     - 79.4
-     - 820
+     - 78.5
+     - 1028
    * - ff_hot
-     - 110.37 / 109.53
-     - 0.77
-     - 0.555
-     - 0.869
+     - 115.46 / 114.56
+     - 0.78
+     - 0.582
+     - 0.876
      - 17.68
-     - 73.0
-     - 921
+     - 71.5
+     - 1253
 
 The noise is an estimate from .noise (ngspice has no periodic noise analysis), integrated from 1 kHz to 40 MHz at
-rest; the density is 98 nV/sqrt(Hz) at 1 MHz and rises to about 145 nV/sqrt(Hz) near 35 MHz. A 0.5/20 um rppd
-gives 13.06 nV/sqrt(Hz) at 27 C, its 4kTR, so the kit's resistors make noise in .noise. The .noise run needs the
-sparse solver: KLU, which the configurations select for the long transients, aborts it. ``make model-records``
-writes the linearity surface and the two-tone spectra (doc/model_records.md).
+rest; at tt the density is 108 nV/sqrt(Hz) at 1 MHz and rises to about 180 nV/sqrt(Hz) from 10 MHz up. The rise is
+the FVF nodes' regulators: between the regulation's crossover and the fast loop's, a noise current into gf returns as
+M6 current with a gain of about Cf/Cl (design failures of the fourth step). A 0.5/20 um rppd gives 13.06
+nV/sqrt(Hz) at 27 C, its 4kTR, so the kit's resistors make noise in .noise. The .noise run needs the sparse solver:
+KLU, which the configurations select for the long transients, aborts it. ``make model-records`` writes the
+linearity surface and the two-tone spectra (doc/model_records.md).
 
-The model's THD is lower than the transistors'. The static transfer of the transistor grid along Y = 150 mV gives
-a third harmonic of -59 dBc, the THD bench -58.6 dBc at 100 kHz and -47.2 dBc at 1 MHz (schematic, tt; a scratch
-copy of the bench at 100 kHz): about 11 dB of the THD at 1 MHz is dynamic, and its source is not traced. The
-model holds only the static transfer and one pole, so its intermodulation figures are a lower bound.
+The model's THD is lower than the transistors'. The THD bench gives -55.8 to -71.2 dBc at 1 MHz (extracted), where
+the adders with a level-shifted FVF node gave -36.5 to -46.9 dBc: the FVF node now holds still below the
+regulation's crossover. At 5 MHz it is -29.0 to -31.3 dBc (a copy of the THD bench at 5 MHz, extracted, the five
+corners): above that crossover f swings with X as before, and the distortion that grows with frequency (design
+review, R26) is not mended. The model holds only the static transfer and one pole, so its intermodulation figures
+are a lower bound.
 
 The controller
 --------------
@@ -319,23 +335,23 @@ The controller
 nq_sleep is checked in Icarus by tb/nq_sleep_tb.sv against a reference model of the pd, fs and ready protocol at
 every clock and after each input change: a burst high through reset, a burst shorter than WAKE_CYCLES then a long
 one, a burst toggling every clock, reset in the middle of a wake, and a fixed-seed random sequence, at
-WAKE_CYCLES:FAST_CYCLES of 24:6 (the product's), 20:0, 31:30 and 32:1; no failure. tb/nq_sleep_reset_tb.sv finds no
+WAKE_CYCLES:FAST_CYCLES of 24:7 (the product's), 20:0, 31:30 and 32:1; no failure. tb/nq_sleep_reset_tb.sv finds no
 unknown output after reset. Through the stock OpenROAD flow (flow/run.sh, about 50 s) it is 22 cells with 5 flops,
 routed with no violation; with rst_n and burst launched 300 ps after the rising clock edge and a 5% derate, the worst
-setup slack is 4.26 ns and the worst hold slack 0.146 ns over the slow and fast corners.
+setup slack is 4.26 ns and the worst hold slack 0.140 ns over the slow and fast corners.
 
 For the power-down figure (design review, R10 and R12) ``make cells`` synthesises nq_sleep with Yosys onto the kit's
-standard cells (21 cells, five flops with asynchronous reset) and tools/cells_spice.py writes it as a subcircuit of
+standard cells (20 cells, five flops with asynchronous reset) and tools/cells_spice.py writes it as a subcircuit of
 the kit's cell netlists; a read-back checks that pd comes from one NAND of rst_n and burst, that gclk comes from one
 OR of clk and pd and that only the flops sit on gclk. The supply bench runs it on a supply of its own at every
 corner with the clock running, and the main configuration lists the kit cells with the kit's layout, so they are
-simulated extracted. At ff_hot the power-down current is 0.432 uA: 0.231 uA of the macro and 0.201 uA of the
-controller (supply bench, ``make signoff``). That leaves 68 nA under the limit. A scratch deck of the controller
+simulated extracted. At ff_hot the power-down current is 0.398 uA: 0.201 uA of the macro and 0.197 uA of the
+controller (supply bench, ``make signoff``). That leaves 102 nA under the limit. A scratch deck of the controller
 alone, with the cells unextracted, split its 0.204 uA then: the cells leak 0.170 uA, the clock through the OR gate
-adds 16 nA and the two output inverter pairs 12 nA. At tt the power-down current is 0.027 uA. Awake, the controller
+adds 16 nA and the two output inverter pairs 12 nA. At tt the power-down current is 0.043 uA. Awake, the controller
 draws 14.4 uW at tt, which the active power counts. ``make burst-cells`` runs the
-burst bench once at tt with these transistors in place of d_cosim: 0.798 %FS against 0.798 %FS with d_cosim, the
-ten settled products within 0.1 uV of each other.
+burst bench once at tt with these transistors in place of d_cosim: 0.770 %FS against 0.770 %FS with d_cosim, the
+ten settled products within 1 uV of each other.
 
 Device characterisation
 -----------------------
@@ -466,36 +482,20 @@ Rows still open, and the attempts on each
 Each row below stays in signoff/pending with its best figure. The attempts were run on the schematic in scratch
 copies of the leaves, at the five corners unless named; none was kept.
 
-**M6 headroom (-32 mV at ff_hot, 50 mV asked) and the level-shift sinks (-73 mV at ff_hot).** The sum of M6's
-margin at ff_hot and the V-to-I devices' margin at ss_cold (50 mV) is fixed by the supply less the stack, and the
-level-shift sinks sit on Mf's gate, which is 0.07 V at ff_hot with the fast thresholds.
-
-1. A 0.36 V constant shift: M6 -147 mV at ff_hot.
-2. A 0.52 V constant shift: M6 -37 mV, the V-to-I margin 49 mV at ss_hot.
-3. Quad gates 50 mV lower: M6 +23 mV, but Mf deeper in triode at the lowest gate and a nonlinearity of 3.3 to 4.2%.
-4. The present vdd-tracking shift: M6 -32 mV, shift sinks -73 mV, everything else met.
-5. Mf at half width (7/0.5 um): M6 met everywhere (at least 120 mV), shift sinks -33 mV, V-to-I -20 mV at ss_cold.
-6. Mf 7/0.5 um with Rl 295 um: V-to-I 49 mV at ss_cold, M6 41 mV at ff_hot, shift sinks -33 mV.
-7. Mf 5/0.5 um with Rl 280 um: M6 57 mV, shift sinks -15 mV, V-to-I 36 mV at ss_cold.
-8. Mf 7/0.7 um with Rl 295 um: V-to-I 58 mV, M6 39 mV at ff_hot, shift sinks -34 mV, nonlinearity at most 1.45 %FS,
-   adder loop 53 to 58 deg at four corners; at ff_hot the loop bench stopped on a singular matrix.
-   Mf 7/1 um with Rl 295 and 285 um moved the binding corner to ss_hot (M6 41 and 27 mV).
-
-None meets both M6 and the V-to-I devices; the shift sinks stay short in every one because Mf's gate is where it
-is. Attempts 6 and 8 bring M6 within about 10 mV but need the adders redrawn and the loop bench's ff_hot run
-mended; they are the next step if the margin is wanted. The nonlinearity at ff_hot, where M6 is short, is 1.3 %FS.
-
-**Output offset (8.4 %FS as mean plus 3 sigma at tt, extracted; 3 %FS asked).** The figure was 12.4 %FS with the
-same offset devices before the sink-line boost: its two new devices change the draws of every sample, and the
-estimate from 30 samples moves that much. (1) The first cut: 20.2 %FS.
+**Output offset (-8.1 to +9.2 %FS as mean -/+ 3 sigma of 30 samples at tt, extracted; 3 %FS asked).** With the
+level-shifted adders its upper side was 8.4 %FS, and 12.4 %FS with the same offset devices before the sink-line
+boost: new devices change the draws of every sample, and the estimate from 30 samples moves that much. (1) The first
+cut: 20.2 %FS.
 (2) The sinks' share cut from 72 to 35%, the quad at 10 um2, M6 at 14.5 um2, the level-shift devices out of M6's
 current: 10.3 %FS on the schematic, 12.4 %FS extracted. (3) Larger M6: the FVF loop fell under 45 deg. The split
 by device group (above) leaves no group that reaches 3 %FS by area within the loop's margin; an offset-storing mode
 at wake is the step beyond sizing.
 
-**The load window with mismatch at the slow corners (design review, R19 and R20).** The feedthrough bench's 30
-samples at ss_hot put the highest load node at 0.358 V (3 of 30 over 0.35 V, schematic); the sinks' nominal margin
-at ss_cold is 52 mV; full scale at ff_hot is 109.5 mV against the 100 mV floor.
+**The load window with mismatch at the slow corners (design review, R19 and R20).** The lanes bench's 30 samples at
+ss_hot, inputs centred, put the highest load node at 0.353 V (4 of 30 over 0.35 V; ``make lanes``, extracted); the
+sinks' nominal margin at ss_cold is 50 mV; full scale stays at 106.8 mV or more in every sample at ff_hot. The
+attempts below were made on the level-shifted adders, with the feedthrough bench (3 of 30 over 0.35 V at ss_hot,
+0.358 V at worst, schematic).
 
 1. vcmr 10 mV lower (Rh 37 um): highest node 0.347 V in 30 samples at ss_hot, but the sinks' margin at ss_cold
    falls to 43 mV.
@@ -507,8 +507,72 @@ at ss_cold is 52 mV; full scale at ff_hot is 109.5 mV against the 100 mV floor.
 The window is full at the five corners: the sinks' Vdsat in weak inversion grows with temperature, the swing for
 100 mV of full scale is fixed, and any step of the common mode gives at one slow corner what it takes at the other.
 
-**M6 at the ff, bcs, 1.08 V, 85 C crossing (-81 mV).** The same trade as M6 above, with the vdd-tracking shift at
-its smallest; every row of the crossings holds there (nonlinearity at most 1.6 %FS).
+**Output noise over the 1 mV stretch goal (1028 to 1286 uV rms, model, .noise estimate, extracted; 820 to 974 uV
+before the regulated FVF nodes).** A stretch row: printed, it gates nothing. Each regulator puts the current noise of
+its tails and mirrors into gf, and between the regulation's crossover (4 to 7 MHz) and the fast loop's (about 100
+MHz) the FVF turns a current into gf into M6 current with a gain of about Cf/Cl, 1.3 here. Every lever that cuts it
+slows the wake, because the regulator's current is also what brings gf back against Cl after the wake boost. Runs on
+the schematic (noise at the five corners) and on copies of the extracted wake deck, with seven fast clocks:
+
+1. Cl 9 x 9 um and 11 x 11 um with the tails kept: noise 830 to 1073 and 754 to 976 uV, wake 174 to 220 and 193
+   to 313 ns.
+2. Output mirrors and the n mirror at half current (L 4 um), tails of a whole n-unit: 766 to 957 uV, wake 142 to
+   238 ns.
+3. Tails at a quarter of an n-unit (L 4 um): 888 to 1153 uV, wake up to 207 ns; with Cl 8 x 8 um 806 to 1050 uV
+   and wake up to 200 ns. Extra tails switched in while fs is high made the wake longer, not shorter.
+
+The tails at twice the unit length (about 1 uA) are kept, which took the noise from 1134 to 1439 uV with whole
+units down to the figure above. A regulator whose output current grows with its error (class AB), so that the wake
+needs no standing current, is the step if the stretch goal is wanted.
+
+Design failures of the fourth step
+----------------------------------
+
+**Lanes latched at the fast corners with mismatch.** With 30 samples, inputs centred, 3 lanes at ff_hot (worst
+26.5 %FS) and 7 at ff, 1.08 V, 85 C (worst 6.9 %FS) missed 3 %FS (lanes bench, extracted). Mf's gate sat near
+0.07 V at ff_hot, where the level-shift sink below it left saturation; the current it lost against its source went
+into the f-node buffer, whose one-unit tail could not take it, and at the low-current end of X the adder held a
+second state with f near ground. f itself was Mf's Vgs plus the shift, so M6 was 32 mV short at ff_hot and 81 mV at
+the low-supply crossing whatever the shift (eight attempts on the shift and Mf, none kept). Fix: each f is regulated
+to vfr through Mf's gate, with nothing drawn out of gf, so f no longer carries Mf's threshold: the worst lane is
+2.07 %FS at ff_hot and 2.19 %FS at the crossing, M6 keeps 119 mV and the V-to-I devices 131 mV.
+
+**The FVF node's level followed the reference's process corner.** A lone nMOS or pMOS sensor of f put f within
+50 mV of one edge of its window at the 1.08 V corners (the pMOS reference is low at ss, the nMOS one high at
+ss_hot). The switching point of a pMOS against two stacked nMOS diodes cancels both spreads: vfr is 0.65 to 0.68 V
+at every 1.08 V corner.
+
+**A loop cut at Mf's gate read 331 deg.** With the regulator and Cl both running from f to gf, the part of the adder
+that stays closed when Mf's gate is cut is a positive loop, and the return ratio there has a right-half-plane pole.
+The first regulator, an undegenerated pair, also crossed at 21 MHz with -42 deg when cut at its input. Fix: the loop
+bench cuts at the regulator's input Ma, where only the fast loop through Cl stays closed, and 0.5 MOhm of rhigh
+between the pair's split tails sets the regulation's crossover to 4 to 7 MHz: 54 to 71 deg (extracted). The fast loop
+alone, with Ma's gate held by a 1 MH and 1 F split in a scratch copy, has 40 to 49 deg near 100 MHz (schematic).
+
+**The regulators' offset moved f by 38 mV sigma.** Mirror devices of 1/0.5 um (p) and 2/1 um (n) mismatched by a few
+percent of 1.3 uA, and over 1.6 uS that is tens of mV at f. Fix: p mirrors at L 2 um, the n mirror at 2/2 um and the
+tails at L 2 um: 24 mV sigma (30 samples at ss_hot, X = Y = 0, schematic).
+
+**The wake at ss_cold took 207 ns with six fast clocks.** The low-current FVF nodes had not reached vfr when fs fell,
+and the regulators then had to pull gf down against Cl while f crept up at 1 uA. Boosts of 6 and 8 p-units helped
+ss_cold and slowed the fast corners, where f overshoots further and the regulators must bring it back. Fix: fs high
+for seven clocks (FAST_CYCLES 7): 116 to 165 ns (wake bench, extracted).
+
+**KLU reported singular matrices in the loop benches.** The repeated operating points of the AC runs warned of a
+singular matrix at a PSP noise node at ss_hot (adder loop) and at ff, 1.08 V, 85 C (CMFB loop), which the loop
+script refuses; the sparse solver gives none. Fix: ``.option sparse`` in both loop decks.
+
+**Magic wrote rhigh like rppd.** Its GDS carries neither EXTBlock nor the nSD that the kit's decks use to tell rhigh
+from rppd, and the two cannot be told apart in the GDS. Fix: the layout script labels each rhigh segment, and
+layout/gds_post.py adds EXTBlock and nSD over the labelled bodies and removes the labels.
+
+**Rule and coupling faults of the first adder layout.** Mf's single-finger gate pad and the reference's gate bar
+were under the Metal2 and Metal3 minimum areas (widened). gf of adder 1 coupled 0.69 fF to fsb along the west block
+(a vdd line between them: 0.07 fF), and each gf 0.42 fF to the shared vfr track (Mf moved up: 0.18 fF).
+
+**The longer tails overlapped their neighbours.** At L 2 um the tails left 0.2 um of diffusion space to the n mirror
+and their drains missed the Metal4 tail lines. Fix: each tail sits midway between its mirror neighbours (0.32 um
+gaps) and is placed from its tail line.
 
 Design failures of the third step
 ---------------------------------
@@ -652,7 +716,7 @@ Design failures of the first cut
 gate on M6's drain. Cause: sg13_lv nMOS thresholds are 0.12 to 0.28 V, not the 0.45 V that the architecture
 assumed, so Vgs(Mf) is lower than the quad gates. Fix: the resistive level shift above.
 
-**M6 still short at ff_hot (open).** Four attempts, transfer bench at the five corners: a 0.36 V shift left
+**M6 still short at ff_hot (closed in the fourth step).** Four attempts, transfer bench at the five corners: a 0.36 V shift left
 -147 mV at ff_hot; a 0.52 V shift left -37 mV but took the V-to-I margin at ss_hot to 49 mV; moving the quad
 gates 50 mV lower gave +23 mV at ff_hot but pushed Mf into deeper triode at the lowest gate and the nonlinearity
 to 3.3 to 4.2%; the present shift leaves -68 mV. Cause: the shift is constant while Vgs(Mf) falls by 150 mV from
@@ -700,7 +764,7 @@ leaf (benches/loop_break.py) and use Middlebrook's double injection.
 analysis' plot and is gone after the next one, so the first transfer deck printed an empty adder gain. Fix: every
 accumulator is declared before the first analysis, and the worst-case picks moved to ``nqmeas worst``.
 
-**Load nodes high during wake-up (open).** After the power-down edge the quad current arrives before the sink gate
+**Load nodes high during wake-up (closed by the sink-line boost of the third step).** After the power-down edge the quad current arrives before the sink gate
 line settles, and the load nodes rise to about 0.9 V for some tens of ns (load block's wake run with bench current
 sources). The 0.35 V limit holds once settled; the stress on the followers and sinks during that time is not
 checked yet.
@@ -727,7 +791,7 @@ held awake ten clocks a point, and fits the bilinear surface to those settled po
 stepping and warned of a singular matrix at inner nodes of the load resistors; the loop script refuses such a run.
 Fix: a 1 TOhm shunt on every node in those two benches.
 
-**Load node above 0.35 V at the ff, wcs, 0 C crossing (open).** ``make crossings``: 0.357 V. vcmr is a current
+**Load node above 0.35 V at the ff, wcs, 0 C crossing (met now: 0.329 V at most over the crossings).** ``make crossings``: 0.357 V. vcmr is a current
 into rppd and rises 21% there (wcs resistors, and a larger unit current at 1.32 V) while the cold fast quad gives
 the largest swing. A vcmr from a vdd divider of rhigh fixed the crossing (0.320 V) but lowered the load nodes at
 1.08 V until the sinks left saturation at ss_hot (nonlinearity 3.7%), so it was not kept. Recorded in

@@ -2,10 +2,10 @@ Design review
 =============
 
 The notch-quad architecture was reviewed twice by reading before any circuit was drawn, the first cut once more
-by reading and by splitting its offset, and the closed circuit a fourth time, while its leaves were being drawn. Each
-finding below is a failing case, with its severity, the fix that the design took or the reason for none, and the
-test or run that shows it. The first two tables give the figures of their time on the schematic; the later
-sections say where their figures come from.
+by reading and by splitting its offset, the closed circuit a fourth time, while its leaves were being drawn, and the
+drawn circuit's lanes with mismatch a fifth time. Each finding below is a failing case, with its severity, the fix
+that the design took or the reason for none, and the test or run that shows it. The first two tables give the
+figures of their time on the schematic; the later sections say where their figures come from.
 
 First review
 ------------
@@ -346,3 +346,23 @@ Status after the sink-line boost, the model and the controller's checks
   mode or of RL gives at one slow corner what it takes at the other, or takes full scale at ff_hot.
 * The THD bench reads about 11 dB above the static transfer's third harmonic at 1 MHz (-47.2 against -58.6 dBc at
   100 kHz, schematic, tt). The THD row holds with 8.5 dB to spare at its worst corner; the source is not traced.
+
+Fifth review: lanes with mismatch
+---------------------------------
+
+The drawn circuit was run with 30 mismatch samples at the fast corners, inputs centred (lanes bench, extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test and status
+   * - R34
+     - With mismatch, lanes latched at fast corners (26.5, 6.9 %FS): gf near 0.07 V starved the level shift.
+     - High
+     - FVF nodes regulated to a replica level through Mf's gate.
+     - lanes, 30 samples: 2.07 and 2.19 %FS (met).

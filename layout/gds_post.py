@@ -1,20 +1,25 @@
 #!/usr/bin/env python3
-"""Completes the rppd resistors in a GDS written by Magic, in place.
+"""Completes the poly resistors in a GDS written by Magic, in place.
 
     python3 layout/gds_post.py FILE.gds
 
-Magic writes an rppd as its PolyRes body, the GatPoly heads, pSD and SalBlock, but without
-the EXTBlock (111/0) that the kit's KLayout DRC and LVS decks use to recognise a poly
-resistor (polyres_mk = PolyRes and EXTBlock, interacting GatPoly). As the kit's rppd PCell
-and Magic's own output rules mean to draw it, EXTBlock covers the body and its heads by
-0.18 um (Rppd.d) and is merged across gaps under 0.31 um (EXTB.b).
+Magic writes an rppd and an rhigh alike: the PolyRes body, the GatPoly heads, pSD and
+SalBlock. It leaves off the EXTBlock (111/0) that the kit's KLayout DRC and LVS decks use
+to recognise a poly resistor (polyres_mk = PolyRes and EXTBlock, interacting GatPoly), and
+on an rhigh the nSD (7/0) that tells it from an rppd (rhigh_res = polyres_mk and pSD and
+nSD and SalBlock). As the kit's PCells and Magic's own output rules mean to draw them,
+EXTBlock covers the body and its heads by 0.18 um (Rppd.d, Rhi.e) and is merged across
+gaps under 0.31 um (EXTB.b); on an rhigh nSD covers the same (Rhi.b, Rhi.c).
 
-A body is PolyRes and pSD and SalBlock outside nSD and nSD block, as in the LVS deck. Each
-cell is completed from its own shapes: Magic writes every layer of a device into the cell
-that holds it. The other layers of the rppd were compared with the PCell and are all there.
+A body is PolyRes and pSD and SalBlock outside nSD and nSD block, as in the LVS deck. Since
+the GDS alone cannot tell an rhigh body from an rppd one, the layout script labels each
+rhigh body with the text "rhigh"; the label is taken away once the body is completed. Each
+cell is completed from its own shapes: Magic writes every layer of a device, and its
+labels, into the cell that holds it. The other layers were compared with the PCells and are
+all there.
 
-Exit status 0 when the file was completed or had no rppd (then it is left as it was),
-1 when it could not be read or written.
+Exit status 0 when the file was completed or had nothing to complete (then it is left as
+it was), 1 when it could not be read or written, or an rhigh label lies on no body.
 """
 
 import os
@@ -31,7 +36,8 @@ SALBLOCK = (28, 0)
 POLYRES = (128, 0)
 EXTBLOCK = (111, 0)
 
-EXT_OVER_POLY_UM = 0.18  # Rppd.d: EXTBlock encloses GatPoly
+RHIGH_LABEL = "rhigh"
+EXT_OVER_POLY_UM = 0.18  # Rppd.d, Rhi.e: EXTBlock encloses GatPoly; Rhi.c: nSD too
 EXT_SPACE_UM = 0.31      # EXTB.b: space or notch
 
 
@@ -65,19 +71,35 @@ def local(layout, cell, layer):
     return db.Region(cell.shapes(index))
 
 
-def rppd_bodies(layout, cell):
+def bodies(layout, cell):
     body = local(layout, cell, POLYRES) & local(layout, cell, PSD) & local(layout, cell, SALBLOCK)
     return (body - local(layout, cell, NSD) - local(layout, cell, NSD_BLOCK)).merged()
 
 
-def extblock(layout, cell, bodies):
-    """EXTBlock over the bodies and their heads, joined with what the cell already has."""
+def rhigh_labels(layout, cell):
+    """The cell's "rhigh" labels, as (layer index, shape) pairs."""
+    found = []
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each(db.Shapes.STexts):
+            if shape.text_string == RHIGH_LABEL:
+                found.append((index, shape))
+    return found
+
+
+def cover(layout, cell, body, layer):
+    """The layer over the bodies and their heads, joined with what the cell already has."""
     over = round(EXT_OVER_POLY_UM / layout.dbu)
     half_space = round(EXT_SPACE_UM / 2 / layout.dbu)
-    resistors = bodies + local(layout, cell, GATPOLY).interacting(bodies)
-    ext = resistors.sized(over) + local(layout, cell, EXTBLOCK)
+    resistors = body + local(layout, cell, GATPOLY).interacting(body)
+    grown = resistors.sized(over) + local(layout, cell, layer)
     # closed: grown by half the space, shrunk back
-    return ext.merged().sized(half_space).sized(-half_space)
+    return grown.merged().sized(half_space).sized(-half_space)
+
+
+def replace(layout, cell, layer, region):
+    index = layout.layer(*layer)
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(region)
 
 
 def write(layout, path):
@@ -102,20 +124,36 @@ def post(path):
     layout = read(path)
     completed = []
     for cell in layout.each_cell():
-        bodies = rppd_bodies(layout, cell)
-        if bodies.is_empty():
+        found = bodies(layout, cell)
+        labels = rhigh_labels(layout, cell)
+        texts = db.Texts()
+        for _, shape in labels:
+            one = db.Texts()
+            one.insert(shape.text)
+            if found.interacting(one).is_empty():
+                x, y = shape.dtext.x, shape.dtext.y
+                raise InputError(f"{cell.name}: label {RHIGH_LABEL!r} at ({x:g}, {y:g}) um lies on no poly "
+                                 "resistor body")
+            texts.insert(shape.text)
+        if found.is_empty():
             continue
-        ext = extblock(layout, cell, bodies)
-        index = layout.layer(*EXTBLOCK)
-        cell.shapes(index).clear()
-        cell.shapes(index).insert(ext)
-        completed.append((cell.name, bodies.count()))
+        rhigh = found.interacting(texts)
+        rppd = found.not_interacting(texts)
+        replace(layout, cell, EXTBLOCK, cover(layout, cell, found, EXTBLOCK))
+        if not rhigh.is_empty():
+            replace(layout, cell, NSD, cover(layout, cell, rhigh, NSD))
+        for index, shape in labels:
+            cell.shapes(index).erase(shape)
+        completed.append((cell.name, rppd.count(), rhigh.count()))
     if not completed:
-        print(f"{path}: no rppd body, left unchanged")
+        print(f"{path}: no rppd or labelled rhigh body, left unchanged")
         return
     write(layout, path)
-    for name, count in completed:
-        print(f"{path}: {name}: EXTBlock over {count} rppd bod{'y' if count == 1 else 'ies'}")
+    for name, n_rppd, n_rhigh in completed:
+        if n_rppd:
+            print(f"{path}: {name}: EXTBlock over {n_rppd} rppd bod{'y' if n_rppd == 1 else 'ies'}")
+        if n_rhigh:
+            print(f"{path}: {name}: EXTBlock and nSD over {n_rhigh} rhigh bod{'y' if n_rhigh == 1 else 'ies'}")
 
 
 def main(argv=None):

@@ -10,29 +10,30 @@
 #   |     |     |  pd fs        ->|   outp          outn  |      |   (vop, von, vss) is the macro's north edge
 #   |     |     |                 +--/--------------\----+      |
 #   |     |     |                  [       nq_core         ]<-vbp|   vbp on Metal5 between core and load
-#   |     |     |  vdd pd       -> [      g1 g4 g3 g2      ]     |
-#   |     |     |                   /   /         \   \          |   gate fan-in, equal lengths
-#   pd fs ->    +-------------+ W [        nq_adders         ]    |
-#   |     |     | |  nq_bias  |   [                          ]    |   W: Metal4 columns, bias to adders and on
+#   |     |     |  vdd pd       -> [                       ]     |
+#   pd fs ->    +-------------+    [      g1 g4 g3 g2      ]     |
+#   |     |     | |           |     /   /         \   \          |   gate fan-in, equal lengths
+#   |     |     | |  nq_bias  | W [        nq_adders         ]    |   W: Metal4 columns, bias to adders and on
 #   +-----+-----+-|--|--|-----+---+-------------|--|--|--|----+---+      north to the core and the load
 #    vss   vdd  vycm iref vxcm                  xp xn yp yn
 #
 # Vertical runs are Metal4, horizontal runs Metal3, crossings Metal5; the gate fan-in and the output jogs are
 # Metal3 alone, each pair mirrored about the common axis of adders, core and load. vdd and vss are Metal4 straps
-# along the west edge with a branch to every leaf's supply port; the core's vss leaves its south edge on Metal5.
+# along the west edge with a branch to every leaf's supply port; the core's vss leaves its south edge on Metal5,
+# over the gate lines and the bias, which is taller than the adders.
 #
-# Ports, in um at the sizes below (the script prints them; the cell is 114.225 x 191.4 um from (0, 0)):
+# Ports, in um at the sizes below (the script prints them; the cell is 118.655 x 181.2 um from (0, 0)):
 #   vdd   south  m4   x    2.600 ..    4.600   y    0.000 ..    2.000
 #   vss   south  m4   x    0.000 ..    2.000   y    0.000 ..    2.000
 #   iref  south  m2   x    6.050 ..    6.350   y    0.000 ..    0.600
 #   pd    west   m3   x    0.000 ..    0.600   y   73.410 ..   73.710
 #   fs    west   m3   x    0.000 ..    0.600   y   72.610 ..   72.910
-#   xp    south  m2   x   87.515 ..   87.815   y    0.000 ..    0.600
-#   xn    south  m2   x   88.715 ..   89.015   y    0.000 ..    0.600
-#   yp    south  m2   x   89.915 ..   90.215   y    0.000 ..    0.600
-#   yn    south  m2   x   91.115 ..   91.415   y    0.000 ..    0.600
-#   vop   north  m3   x   78.215 ..   78.515   y  190.800 ..  191.400
-#   von   north  m3   x   94.215 ..   94.515   y  190.800 ..  191.400
+#   xp    south  m2   x   85.915 ..   86.215   y    0.000 ..    0.600
+#   xn    south  m2   x   87.115 ..   87.415   y    0.000 ..    0.600
+#   yp    south  m2   x   88.315 ..   88.615   y    0.000 ..    0.600
+#   yn    south  m2   x   89.515 ..   89.815   y    0.000 ..    0.600
+#   vop   north  m3   x   75.615 ..   75.915   y  180.600 ..  181.200
+#   von   north  m3   x   91.615 ..   91.915   y  180.600 ..  181.200
 #   vxcm  south  m2   x    6.850 ..    7.150   y    0.000 ..    0.600
 #   vycm  south  m2   x    5.250 ..    5.550   y    0.000 ..    0.600
 # vdd and vss are the south ends of the 2 um straps, which run the whole west edge.
@@ -133,7 +134,7 @@ lassign [dict get $L(nq_bias) bbox] bx1 by1
 put nq_bias xbias [- $x_bw $bx1] [- $b_dy $by1]
 set x_be [lindex [bb xbias] 2]
 # channel W: one column a net, from the bias's side
-set cols {vdd_a vss_a vbn vbs vbq vbp fs pd}
+set cols {vdd_a vss_a vbn vbp fs pd}
 set k 0
 foreach n $cols { set x_c($n) [expr {$x_be + $e_gap + $k * $tp}] ; incr k }
 set x_A [expr {$x_c([lindex $cols end]) + $e_gap}]
@@ -194,7 +195,7 @@ via 3 $x_vss $y_vn
 
 # --- bias lines ---
 # bias to channel W and channel W to the adders
-foreach n {vbn vbs vbq pd vbp} {
+foreach n {vbn pd vbp} {
     set yb [cy xbias $n]
     set ya [cy xadd $n]
     path m3 $x_be $yb $x_c($n) $yb
@@ -282,7 +283,7 @@ foreach n {vycm iref vxcm} {
 
 # names of the nets between the leaves
 foreach {n layer x y} [list \
-    vbp m4 $x_c(vbp) [cy xcore vdd]  vbn m4 $x_c(vbn) [cy xadd vbn]  vbs m4 $x_c(vbs) [cy xadd vbs]  vbq m4 $x_c(vbq) [cy xadd vbq] \
+    vbp m4 $x_c(vbp) [cy xcore vdd]  vbn m4 $x_c(vbn) [cy xadd vbn] \
     vcmr m4 [cx xbias vcmr] [cy xcore vdd] \
     g1 m3 [cx xcore g1] $y_t3  g2 m3 [cx xcore g2] $y_t3  g3 m3 [cx xcore g3] $y_t2  g4 m3 [cx xcore g4] $y_t2 \
     outp m3 [cx xload outp] $y_oj  outn m3 [cx xload outn] $y_oj] {

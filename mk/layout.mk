@@ -7,7 +7,7 @@ LAYOUTS := $(sort $(patsubst layout/%.tcl,%,$(filter-out layout/nq_common.tcl,$(
 layout: $(LAYOUTS:%=build/layout/%.gds) build/layout/notch_quad.gds
 
 # Magic does not stop on a script error: the GDS must be new.
-# gds_post.py adds the EXTBlock that Magic leaves off its rppd resistors.
+# gds_post.py adds the EXTBlock that Magic leaves off its rppd and rhigh resistors, and an rhigh's nSD.
 define magic-gds
 @mkdir -p $(@D)
 rm -f $@

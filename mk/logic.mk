@@ -1,6 +1,6 @@
 # nq_sleep compiled for d_cosim (Icarus, simulation="ivlng")
 WAKE_CYCLES ?= 24
-FAST_CYCLES ?= 6
+FAST_CYCLES ?= 7
 LOGIC_RTL_DIR := build/rtl
 LOGIC_SRC := rtl/nq_sleep.sv
 

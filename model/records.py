@@ -153,9 +153,9 @@ def main(argv):
         "",
         f"The two tones are {TONES[0] / 1e6:g} and {TONES[1] / 1e6:g} MHz, {TONE_AMPLITUDE * 1e3:.0f} mV each "
         f"(400 mVpp together), with Y at {TWO_TONE_Y * 1e3:.0f} mV, through the model's static transfer and its "
-        "single pole. The model holds no dynamic distortion inside the circuit: at tt the transistors' THD bench "
-        "(one X tone of 400 mVpp at 1 MHz) reads about 20 dB above the third harmonic of this static transfer, "
-        "so these intermodulation figures are a lower bound.",
+        "single pole. The model holds no dynamic distortion inside the circuit, and the transistors' distortion "
+        "grows with frequency above 1 MHz (design notes, The model), so these intermodulation figures are a lower "
+        "bound.",
         "",
         "| Parameter | Value |",
         "|---|---|",

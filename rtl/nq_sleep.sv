@@ -5,7 +5,7 @@
 // Sleep also clears the counter asynchronously, so a burst that falls sets pd and clears ready at once.
 module nq_sleep #(
     parameter int WAKE_CYCLES = 24,
-    parameter int FAST_CYCLES = 6
+    parameter int FAST_CYCLES = 7
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 module nq_sleep_reset_tb;
   parameter int WAKE_CYCLES = 24;
-  parameter int FAST_CYCLES = 6;
+  parameter int FAST_CYCLES = 7;
 
   localparam real PERIOD = 10.0;
   localparam real LAUNCH = 0.3;

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 module nq_sleep_tb;
   parameter int WAKE_CYCLES = 24;
-  parameter int FAST_CYCLES = 6;
+  parameter int FAST_CYCLES = 7;
   parameter int SEED = 20240611;
   parameter int RANDOM_CYCLES = 4000;
 

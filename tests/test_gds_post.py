@@ -1,4 +1,5 @@
-"""EXTBlock over rppd bodies by layout/gds_post.py, on small layouts typed out in tests/cases."""
+"""EXTBlock over rppd bodies, EXTBlock and nSD over labelled rhigh bodies by layout/gds_post.py, on small layouts
+typed out in tests/cases."""
 
 import subprocess
 import sys
@@ -7,12 +8,13 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from tests.layout_cases import draw, gds, rectangles
+from tests.layout_cases import draw, gds, labels, rectangles
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "layout" / "gds_post.py"
 EXTBLOCK = (111, 0)
+NSD = (7, 0)
 
 
 def run(path):
@@ -20,12 +22,12 @@ def run(path):
     return done.returncode, done.stdout + done.stderr
 
 
-def extblock(path, cell_name):
-    """Boxes of the cell's own EXTBlock in um, sorted, with a check that each polygon is a box."""
+def extblock(path, cell_name, layer=EXTBLOCK):
+    """Boxes of the cell's own EXTBlock (or another layer) in um, sorted, with a check that each polygon is a box."""
     layout = db.Layout()
     layout.read(str(path))
     cell = layout.cell(cell_name)
-    index = layout.find_layer(*EXTBLOCK)
+    index = layout.find_layer(*layer)
     if index is None:
         return []
     boxes = []
@@ -63,12 +65,13 @@ def test_close_bodies_share_extblock_far_ones_do_not(tmp_path):
     assert extblock(path, "gds_post_rows") == [(-0.18, -0.18, 2.74, 4.18), (3.14, -0.18, 4.5, 4.18)]
 
 
-def test_second_run_changes_nothing(tmp_path):
-    path = gds("gds_post_rows", tmp_path)
+@pytest.mark.parametrize("case", ["gds_post_rows", "gds_post_rhigh"])
+def test_second_run_changes_nothing(case, tmp_path):
+    path = gds(case, tmp_path)
     run(path)
     first = path.read_bytes()
-    code, _ = run(path)
-    assert code == 0
+    code, out = run(path)
+    assert code == 0, out
     assert path.read_bytes() == first
 
 
@@ -92,7 +95,46 @@ def test_cell_without_rppd_is_left_unchanged(tmp_path):
     before = path.read_bytes()
     code, out = run(path)
     assert code == 0, out
-    assert f"{path}: no rppd body, left unchanged" in out
+    assert f"{path}: no rppd or labelled rhigh body, left unchanged" in out
+    assert path.read_bytes() == before
+
+
+def test_rhigh_gains_extblock_and_nsd_rppd_extblock_alone(tmp_path):
+    path = gds("gds_post_rhigh", tmp_path)
+    code, out = run(path)
+    assert code == 0, out
+    assert "gds_post_rhigh: EXTBlock over 1 rppd body" in out
+    assert "gds_post_rhigh: EXTBlock and nSD over 2 rhigh bodies" in out
+    assert extblock(path, "gds_post_rhigh") == [(-0.92, -3.11, 0.92, 3.11), (3.57, -3.11, 4.43, 3.11)]
+    assert extblock(path, "gds_post_rhigh", NSD) == [(-0.92, -3.11, 0.92, 3.11)]
+
+
+def test_rhigh_labels_are_taken_away_other_shapes_kept(tmp_path):
+    path = gds("gds_post_rhigh", tmp_path)
+    run(path)
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell("gds_post_rhigh")
+    texts = [s.text_string for i in layout.layer_indexes() for s in cell.shapes(i).each(db.Shapes.STexts)]
+    assert len(labels("gds_post_rhigh")) == 2
+    assert texts == []
+    for layer, datatype, *box in rectangles("gds_post_rhigh"):
+        region = db.Region(cell.shapes(layout.find_layer(layer, datatype)))
+        assert (db.Region(db.DBox(*box).to_itype(layout.dbu)) - region).is_empty(), (layer, box)
+
+
+def test_rhigh_label_on_no_body_fails(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("gds_post_rhigh")
+    draw(layout, cell, "gds_post_rhigh")
+    cell.shapes(layout.layer(52, 0)).insert(db.DText("rhigh", 10, 1))
+    path = tmp_path / "stray.gds"
+    layout.write(str(path))
+    before = path.read_bytes()
+    code, out = run(path)
+    assert code == 1
+    assert "gds_post_rhigh: label 'rhigh' at (10, 1) um lies on no poly resistor body" in out
     assert path.read_bytes() == before
 
 

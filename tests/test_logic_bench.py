@@ -73,7 +73,7 @@ def test_bench_passes_on_the_rtl():
     proc = run("bench")
     assert proc.returncode == 0, proc.stderr
     assert proc.stdout.splitlines()[-1] == "failures = 0"
-    assert "WAKE_CYCLES 24, FAST_CYCLES 6: 0" in proc.stdout
+    assert "WAKE_CYCLES 24, FAST_CYCLES 7: 0" in proc.stdout
 
 
 def test_reset_passes_on_the_rtl():

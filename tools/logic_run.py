@@ -20,7 +20,7 @@ FLOW_WORK = ROOT / "build" / "flow"
 FLOW_PATH = Path("ihp-sg13g2") / "nq_sleep" / "base"
 
 # the product's pair first, then the shortest legal wake, a counter that saturates at all ones, and a wider one
-PAIRS = [(24, 6), (20, 0), (31, 30), (32, 1)]
+PAIRS = [(24, 7), (20, 0), (31, 30), (32, 1)]
 CORNERS = ("slow", "fast")
 CHECKS = {"setup": "max", "hold": "min"}
 

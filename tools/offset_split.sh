@@ -14,7 +14,7 @@ groups=(
   "m6 nq_adders ^XM6[1-4]$"
   "vtoi nq_adders ^XMv[1-4]$"
   "fvf_sinks nq_adders ^XMf[1-4]$"
-  "buffers_shift nq_adders ^XM[abmots][1-4]$|^XRl[1-4]$"
+  "regulators nq_adders ^XM(a|b|ta|tb|ca|cb|oa|ob|db|eb)[1-4]$|^XRd[1-4]$|^XMr[pnd]$"
   "cmfb nq_load ^XM([3-9]|10)$"
   "followers nq_load ^XM(12|16|20|21)$"
   "load_resistors nq_load ^XR[1-8]$"

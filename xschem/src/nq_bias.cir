@@ -22,13 +22,13 @@ XMt vgr vgr vx vss sg13_lv_nmos w=4u l=2u ng=1 ; edge replica, top: twice the bo
 XMb vx vgr vss vss sg13_lv_nmos w=2u l=2u ng=1 ; edge replica, bottom: vx tracks the load sinks' Vdsat plus 35 to 46 mV over the corners (tt 7.36 uA)
 XMc2 vcmr vbp vdd vdd sg13_lv_pmos w=3u l=0.5u ng=3 ; 3 p-units through Rh (tt 3.96 uA)
 XMqc vbq vbc vq1 vss sg13_lv_nmos w=4u l=1u ng=2 ; cascode of Mq1: uncascoded, the copy ran 26 to 40% high (tt 3.05 uA)
-XMq1 vq1 vbs vss vss sg13_lv_nmos w=4u l=1u ng=2 ; copy of the shift reference current, 2 n-units of vbs: twice the current brings vbq down in time on wake (tt 3.05 uA)
-XMq2 vbq vbq vdd vdd sg13_lv_pmos w=4u l=0.5u ng=4 ; its p diode, 4 p-units: vbq serves the adders' shift sources and Mq3, half a vbs unit a p-unit (tt 3.05 uA)
+XMq1 vq1 vbs vss vss sg13_lv_nmos w=4u l=1u ng=2 ; copy of the vdd-tracking reference, 2 n-units of vbs: twice the current brings vbq down in time on wake (tt 3.05 uA)
+XMq2 vbq vbq vdd vdd sg13_lv_pmos w=4u l=0.5u ng=4 ; its p diode, 4 p-units: vbq feeds Mq3, half a vbs unit a p-unit (tt 3.05 uA)
 XMq3 vcmr vbq vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ; 1 p-unit into Rh: a rppd-free share of the drop, which rises with vdd and falling Vtn (tt 0.81 uA)
 XRh vcmr vx vss rppd w=0.5e-6 l=41e-6 b=0 m=1 ; about 0.1 V over vx: vcmr is the middle of the load window, 0.26 V at tt
-XMvsw rvt pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; shift reference switch (tt 1.54 uA)
-XRv rvt vbs vss rppd w=0.5e-6 l=1160e-6 b=0 m=1 ; shift reference, (vdd - Vgs)/Rv: the adders' level shift grows with vdd and falling Vtn
-XMvs vbs vbs vss vss sg13_lv_nmos w=2u l=1u ng=1 ; shift reference diode, 1 n-unit (tt 1.54 uA)
+XMvsw rvt pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; vdd-tracking reference switch (tt 1.54 uA)
+XRv rvt vbs vss rppd w=0.5e-6 l=1160e-6 b=0 m=1 ; vdd-tracking reference, (vdd - Vgs)/Rv: vcmr's share through Mq3 rises with vdd and falling Vtn
+XMvs vbs vbs vss vss sg13_lv_nmos w=2u l=1u ng=1 ; its diode, 1 n-unit (tt 1.54 uA)
 XMvoff vbs pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; holds vbs low asleep (tt off)
 XMqup vbq pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; holds vbq at vdd asleep (tt off)
 XMxr vxcm vxcm vdd vdd sg13_lv_pmos w=4u l=1.5u ng=1 ; V-to-I replica, equal to Mv: X centred on it puts 3.75 uA in each Mv (tt 3.76 uA)

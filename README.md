@@ -10,15 +10,15 @@ powers the macro and switches it off between bursts, and a small SystemVerilog c
 wake-up. The whole circuit is drawn in Magic Tcl and every row is judged on its extracted netlist.
 
 ```
- iref ─►┌──────────┐ vbp vbn vbs vbq       ┌──── nq_core ─────┐        ┌────── nq_load ───────┐
+ iref ─►┌──────────┐ vbp vbn               ┌──── nq_core ─────┐        ┌────── nq_load ───────┐
  pd   ─►│ nq_bias  ├──────────────────────►│ pMOS tail ─► VS  │        │ RL (rppd) + nMOS sink│
         │          ├─► vcmr ──────────────►│ M1 M3 ─► outp    ├─outp──►│ CMFB holds the load  │
         │          ├─► vxcm, vycm          │ M2 M4 ─► outn    ├─outn──►│ CM at vcmr           │
         └──────────┘  (input CM refs)      │ wells on VS      │        │ pMOS followers       ├─► vop, von
  xp xn ─►┌──────────────────────────┐ g1..g4│                  │        └──────────────────────┘  (200 fF)
  yp yn ─►│ nq_adders: four FVFs, a  ├──────►└──────────────────┘
- fs    ─►│ V-to-I and a buffered    │
-         │ level shift each         │
+ fs    ─►│ V-to-I and a regulated   │
+         │ FVF node each            │
          └──────────────────────────┘
  clk, rst_n, burst ──► nq_sleep (SystemVerilog) ──► pd, fs, ready
 ```
@@ -32,31 +32,42 @@ doc/datasheet.md.
 
 | Figure | Limit | Worst | Corner | From | Status |
 |---|---|---|---|---|---|
-| Full-scale output | at least 100 mV | 109.5 mV | ff_hot | transfer, extracted | met |
-| Nonlinearity | at most 3 %FS (stretch 2) | 1.42 %FS | ss_cold | transfer, extracted | met, stretch met |
-| Highest load node | at most 0.35 V | 0.336 V | ss_hot | transfer, extracted | met |
-| THD, X 1 MHz 400 mVpp, Y 150 mV | at most -28 dBc | -36.5 dBc | ff_hot | thd, extracted | met |
-| Bandwidth into 200 fF | at least 40 MHz | 43.0 MHz | ss_hot | ac, extracted | met |
-| Wake-up to 1% | at most 200 ns | 163.6 ns | ss_cold | wake, extracted | met |
-| Power-down current, controller included | at most 0.5 uA at ff_hot | 0.432 uA | ff_hot | supply, extracted, controller as kit cells | met |
-| Active power, controller included | at most 200 uW at tt | 180.5 uW | tt | supply, extracted | met |
-| X feedthrough, mean + 3 sigma of 30 samples | at most 4 %FS | 2.51 %FS | tt | feedthrough, extracted | met |
-| Ten-burst product against the bilinear fit | at most 3 %FS | 1.00 %FS | ss_cold | burst, extracted, nq_sleep in d_cosim | met (0.80 %FS at tt) |
-| FVF loop phase margin | at least 45 deg | 57.9 deg | ff_cold | adder_loop, extracted | met |
+| Full-scale output | at least 100 mV | 114.6 mV | ff_hot | transfer, extracted | met |
+| Nonlinearity | at most 3 %FS (stretch 2) | 1.31 %FS | ss_cold | transfer, extracted | met; stretch met, on the 9 x 9 grid with Y 8 to 22 mV above vycm and on the 11 x 11 grid with Y centred |
+| Nonlinearity of every lane, 30 mismatch samples, inputs centred | at most 3 %FS | 2.07, 2.19 %FS | ff_hot, and ff at 1.08 V, 85 C | lanes, extracted | met |
+| Highest load node | at most 0.35 V | 0.338 V | ss_hot | transfer, extracted | met |
+| THD, X 1 MHz 400 mVpp, Y 150 mV | at most -28 dBc | -55.8 dBc | ff_hot | thd, extracted | met |
+| Bandwidth into 200 fF, at X = 0, Y = +200 mV | at least 40 MHz | 57.3 MHz | ss_hot | ac, extracted | met |
+| Wake-up to 1% | at most 200 ns | 164.8 ns | ff_hot | wake, extracted | met |
+| Power-down current, controller included | at most 0.5 uA at ff_hot | 0.398 uA | ff_hot | supply, extracted, controller as kit cells | met |
+| Active power, controller included | at most 200 uW at tt | 180.3 uW | tt | supply, extracted | met |
+| X feedthrough, mean + 3 sigma of 30 samples | at most 4 %FS | 2.39 %FS | tt | feedthrough, extracted | met |
+| Ten-burst product against the bilinear fit | at most 3 %FS | 0.98 %FS | ff_hot | burst, extracted, nq_sleep in d_cosim | met (0.77 %FS at tt) |
+| FVF loop phase margin | at least 45 deg | 54.4 deg | ff_hot | adder_loop, extracted | met |
 | CMFB loop phase margin | at least 45 deg | 83.5 deg | ff_cold | cmfb_loop, extracted | met |
-| Model full scale against the transistors | at most 3 % | 0.88 % | ff_cold | model, block runs in the extracted circuit | met |
-| Output noise to 40 MHz | at most 1 mV rms (stretch) | 974 uV rms | ss_hot | model, .noise estimate | met |
+| Model full scale against the transistors | at most 3 % | 0.92 % | ff_cold | model, block runs in the extracted circuit | met |
+| Output noise to 40 MHz | at most 1 mV rms (stretch) | 1286 uV rms | ss_hot | model, .noise estimate | missed (stretch) |
 | Logic bench failures, reset test unknowns | 0 | 0, 0 | | logic_bench, logic_reset, Icarus | met |
-| Setup and hold slack, slow and fast, 5% derate | at least 0 ns | 4.26, 0.146 ns | | logic_flow, stock OpenROAD flow | met |
+| Setup and hold slack, slow and fast, 5% derate | at least 0 ns | 4.26, 0.140 ns | | logic_flow, stock OpenROAD flow | met |
 | Detailed-route violations | 0 | 0 | | logic_flow | met |
 
+The nonlinearity is the largest deviation from the least-squares bilinear fit over the transfer bench's 9 x 9 grid at
+50 mV steps, whose Y driver sits 8 mV (tt) to 22 mV (ff_hot) above vycm. The lanes bench centres X and Y on vxcm and
+vycm within 0.2 mV and fits an 11 x 11 grid at 40 mV steps: there the figure without mismatch is 1.12 to 1.51 %FS,
+worst at ff_hot (lanes bench at the five corners, extracted), and doc/lanes.md gives every corner with mismatch. The
+ten-burst figures are against the bilinear fit of the burst bench's own grid, with the same Y driver as the transfer
+bench. The bandwidth is measured at X = 0; it falls toward the ends of the X range, to 32 to 39 MHz with X held at
+±200 mV (a copy of the ac bench, extracted).
+
 All come from `signoff run signoff/notch_quad.toml`. The project's own rows are in the same run (the lowest load
-node, the load node and the output offset with mismatch) and in `signoff/notch_quad_schematic.toml` (Vds - Vdsat
-of every stack, on the schematic, because the extracted netlist does not keep the schematic's device names;
-extraction is of capacitance only, so the DC operating point is the same). Open, in signoff/pending with their
-figures and the attempts recorded in doc/design_notes.rst: the output offset (8.4 %FS as mean plus 3 sigma at tt,
-against the project's 3), M6 and the level-shift sinks short of headroom at ff_hot, and the load window with mismatch
-at the slow corners. Corner crossings outside sign-off are recorded in doc/crossings.md (`make crossings`).
+node, the load node and the output offset with mismatch, and the lanes at the fast corners) and in
+`signoff/notch_quad_schematic.toml` (Vds - Vdsat of every stack and the balance of the FVF nodes' regulators, on
+the schematic, because the extracted netlist does not keep the schematic's device names; extraction is of
+capacitance only, so the DC operating point is the same). Open, in signoff/pending with their figures and the
+attempts recorded in doc/design_notes.rst: the output offset (-8.1 to +9.2 %FS as mean -/+ 3 sigma at tt, against
+the project's 3), the load window with mismatch at the slow corners, and the output noise's stretch goal. Corner
+crossings outside sign-off are recorded in doc/crossings.md (`make crossings`) and every lane with mismatch at the
+five corners in doc/lanes.md (`make lanes`).
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off; until then the verdict is SIGNOFF OPEN and every
 open item is listed in signoff/pending.
@@ -77,16 +88,16 @@ DC grid (tools/burst_table.py):
 
 | Burst | X (mV) | Y (mV) | vop - von (mV) | Bilinear fit (mV) | Error (%FS) |
 |---|---|---|---|---|---|
-| 1 | -100 | -50 | +17.32 | +16.87 | +0.33 |
-| 2 | +200 | +200 | +134.07 | +134.93 | -0.63 |
-| 3 | -200 | -200 | +134.07 | +134.92 | -0.63 |
-| 4 | +150 | -100 | -51.68 | -50.60 | -0.80 |
-| 5 | -200 | +200 | -134.07 | -134.92 | +0.63 |
-| 6 | +50 | +150 | +25.66 | +25.30 | +0.26 |
-| 7 | +200 | -200 | -134.07 | -134.93 | +0.63 |
-| 8 | -50 | +100 | -17.24 | -16.86 | -0.28 |
-| 9 | +100 | +50 | +17.32 | +16.87 | +0.33 |
-| 10 | 0 | -150 | -0.00 | -0.00 | +0.00 |
+| 1 | -100 | -50 | +17.77 | +17.32 | +0.32 |
+| 2 | +200 | +200 | +137.77 | +138.69 | -0.67 |
+| 3 | -200 | -200 | +137.77 | +138.58 | -0.59 |
+| 4 | +150 | -100 | -53.05 | -51.98 | -0.77 |
+| 5 | -200 | +200 | -137.77 | -138.61 | +0.61 |
+| 6 | +50 | +150 | +26.33 | +26.03 | +0.21 |
+| 7 | +200 | -200 | -137.77 | -138.64 | +0.63 |
+| 8 | -50 | +100 | -17.69 | -17.31 | -0.27 |
+| 9 | +100 | +50 | +17.77 | +17.35 | +0.30 |
+| 10 | +0 | -150 | +0.00 | -0.02 | +0.01 |
 
 `.ci/run` installs the Python and system packages first and then runs `make ci` (11 to 14 minutes on 8 cores).
 `signoff` is the project's sign-off command and a tool the project needs.
@@ -94,7 +105,7 @@ DC grid (tools/burst_table.py):
 Other targets: `make plots` (the datasheet's plots from bench runs), `make model-records` (the model's linearity
 surface and two-tone spectra, doc/model_records.md), `make burst-cells` (the burst bench once at tt with nq_sleep as
 kit standard-cell transistors), `make flow` (nq_sleep through the stock OpenROAD flow), `make logic-bench` and
-`make logic-reset` (Icarus), `make xcm-tolerance`, `make crossings` and `make char`.
+`make logic-reset` (Icarus), `make xcm-tolerance`, `make crossings`, `make lanes` and `make char`.
 
 ## Ports
 
@@ -107,7 +118,7 @@ short: vdd, vss; iref (10 uA in); pd and fs from nq_sleep; xp, xn centred on the
 
 Each leaf is one Magic Tcl script under layout/ (`make layout`), built from the kit's device generators, and the top
 script layout/notch_quad.tcl places the four leaves and draws every route between them. layout/gds_post.py adds the
-EXTBlock layer that Magic leaves off rppd resistors. doc/layout.png is drawn from the GDS by layout/plot.py.
+EXTBlock layer that Magic leaves off rppd and rhigh resistors, and the nSD that marks an rhigh. doc/layout.png is drawn from the GDS by layout/plot.py.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
@@ -147,10 +158,10 @@ judged alone, and LU.b is judged on the whole circuit that contains it. Its test
 | tb/ | Its self-checking bench and reset test (Icarus) |
 | flow/ | Its stock OpenROAD flow on ihp-sg13g2 (flow/run.sh) |
 | model/ | The error-and-noise model and its command bench (`python3 -m model.bench`) |
-| benches/ | ngspice benches, one a figure group, with the shared fixture (lane drivers of kit MOS) and the loop cut |
+| benches/ | ngspice benches, one a figure group, with the shared fixtures (lane drivers of kit MOS, followers or centred two-stage drivers) and the loop cut |
 | nqmeas/ | Measurements that the benches call after ngspice (THD, bilinear fit, phase margin, settling, bandwidth, feedthrough) |
 | char/ | Device characterisation (`make char`) |
-| crossings/ | Corner crossings outside sign-off (`make crossings`, recorded in doc/crossings.md) |
+| crossings/ | Runs outside sign-off: corner crossings (`make crossings`, doc/crossings.md) and every lane with mismatch at the five corners (`make lanes`, doc/lanes.md) |
 | tools/ | Schematic writer, datasheet plots, burst table, controller netlist to SPICE, logic bench runner, offset split (`tools/offset_split.sh`) |
 | signoff/ | The sign-off configurations, the locked limits and the pending list |
 | doc/ | Design notes, the review table, the datasheet, plots |

@@ -5,16 +5,17 @@ of crossings/notch_quad_crossings.toml, which the sign-off corners leave out.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| full_scale | at least 100 | 105.93 | mV | ss_bcs_hot | 105.93 | 155.7 | met on the schematic |
-| nonlinearity | at most 3 | 1.5657 | %FS | ss_bcs_hot | 1.0061 | 1.5657 | met on the schematic |
-| load_node | at most 0.35 | 0.32747 | V | ss_highv_cold | 0.30866 | 0.32747 | met on the schematic |
-| load_node_low | at least 0.1 | 0.16964 | V | ff_wcs_cold | 0.16964 | 0.20202 | met on the schematic |
-| sink_headroom | at least 0.05 | 0.060046 | V | ff_lowv_hot | 0.060046 | 0.068428 | met on the schematic |
-| bandwidth | at least 40 | 53.93 | MHz | ss_bcs_hot | 53.93 | 69.781 | met on the schematic |
-| wake_up | at most 200 | 141.78 | ns | ff_wcs_cold | 79.798 | 141.78 | met on the schematic |
-| adder_stability | at least 45 | 51.766 | deg | ff_wcs_cold | 51.766 | 54.94 | met on the schematic |
-| cmfb_stability | at least 45 | 82.51 | deg | ff_wcs_cold | 82.51 | 91.383 | met on the schematic |
-| vtoi_headroom | at least 0.05 | 0.061783 | V | ss_bcs_hot | 0.061783 | 0.22978 | met on the schematic |
-| m6_headroom | at least 0.05 | -0.080643 | V | ff_lowv_hot | -0.080643 | 0.25953 | missed on the schematic |
-| quad_headroom | at least 0.05 | 0.075015 | V | ff_lowv_hot | 0.075015 | 0.24053 | met on the schematic |
-| tail_headroom | at least 0.05 | 0.12394 | V | ss_bcs_hot | 0.12394 | 0.39417 | met on the schematic |
+| full_scale | at least 100 | 110.19 | mV | ss_bcs_hot | 110.19 | 159.47 | met on the schematic |
+| nonlinearity | at most 3 | 1.4134 | %FS | ff_lowv_hot | 0.99246 | 1.4134 | met on the schematic |
+| load_node | at most 0.35 | 0.32927 | V | ss_highv_cold | 0.30952 | 0.32927 | met on the schematic |
+| load_node_low | at least 0.1 | 0.16773 | V | ff_wcs_cold | 0.16773 | 0.19987 | met on the schematic |
+| sink_headroom | at least 0.05 | 0.058706 | V | ff_wcs_cold | 0.058706 | 0.066273 | met on the schematic |
+| bandwidth | at least 40 | 69.579 | MHz | ss_bcs_hot | 69.579 | 86.989 | met on the schematic |
+| wake_up | at most 200 | 159.64 | ns | ff_wcs_cold | 137 | 159.64 | met on the schematic |
+| adder_stability | at least 45 | 56.255 | deg | ss_bcs_hot | 56.255 | 75.402 | met on the schematic |
+| cmfb_stability | at least 45 | 82.635 | deg | ff_wcs_cold | 82.635 | 91.443 | met on the schematic |
+| vtoi_headroom | at least 0.05 | 0.12235 | V | ff_lowv_hot | 0.12235 | 0.23907 | met on the schematic |
+| regulator_balance | at least 0.25 | 0.48411 | ratio | ss_bcs_hot | 0.48411 | 0.48981 | met on the schematic |
+| m6_headroom | at least 0.05 | 0.15227 | V | ff_lowv_hot | 0.15227 | 0.30387 | met on the schematic |
+| quad_headroom | at least 0.05 | 0.075887 | V | ff_lowv_hot | 0.075887 | 0.23737 | met on the schematic |
+| tail_headroom | at least 0.05 | 0.12387 | V | ss_bcs_hot | 0.12387 | 0.39287 | met on the schematic |

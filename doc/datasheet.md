@@ -2,10 +2,10 @@
 
 notch-quad is a four-quadrant analog multiplier macro for the multiply-accumulate lane of an edge inference
 accelerator, on IHP SG13G2 with sg13_lv MOS at 1.08 to 1.32 V and 0 to 85 C. It multiplies a differential
-activation X by a differential weight Y, each ±200 mV, and drives vop - von, about 3.4 V⁻¹ · X · Y at typical
-(134 mV at X = Y = +200 mV), into 200 fF a side. A sleep controller, nq_sleep, powers it down between bursts and
+activation X by a differential weight Y, each ±200 mV, and drives vop - von, about 3.5 V⁻¹ · X · Y at typical
+(138 mV at X = Y = +200 mV), into 200 fF a side. A sleep controller, nq_sleep, powers it down between bursts and
 raises ready once the product has settled. The circuit is the flipped-voltage-follower Vgs-squared multiplier of Low
-Power CMOS Analog Multiplier (sections II.A to II.C), carried to this kit. The macro is 114.2 x 191.4 um.
+Power CMOS Analog Multiplier (sections II.A to II.C), carried to this kit. The macro is 118.7 x 181.2 um.
 
 ![Layout of the whole circuit](layout.png)
 
@@ -23,8 +23,8 @@ X = Y = 0); impedances at 10 kHz, input capacitances at 1 MHz.
 | vdd, vss | supply | 1.08 to 1.32 V | | One supply for the macro |
 | iref | input | 0.44 to 0.74 V | 10 to 13 kOhm | 10 uA from the column reference into two stacked nMOS diodes |
 | pd | input | CMOS | gates only | 1 sleeps the macro |
-| fs | input | CMOS | gates only | 1 for the first six clocks after pd falls: boosts the FVF nodes and the load's sink line |
-| xp, xn | input | vxcm ± 100 mV | about 120 fF a pin, gates only | X, ±200 mV differential |
+| fs | input | CMOS | gates only | 1 for the first seven clocks after pd falls: boosts the FVF nodes and the load's sink line |
+| xp, xn | input | vxcm ± 100 mV | about 110 fF a pin, gates only | X, ±200 mV differential |
 | yp, yn | input | vycm ± 100 mV | about 70 fF a pin, gates only | Y, ±200 mV differential |
 | vxcm | output | 0.51 to 0.87 V | 25 to 30 kOhm; at most 100 fF, no DC load | X common mode for the lane's X driver |
 | vycm | output | 0.47 to 0.59 V | 69 to 87 kOhm; at most 100 fF, no DC load | Y common mode for the lane's Y driver |
@@ -38,7 +38,7 @@ nq_sleep, synthesised apart from the macro, has these ports:
 | rst_n | input | Reset, active low; launched on the rising clock edge |
 | burst | input | 1 while the lane needs the product; launched on the rising clock edge |
 | pd | output | The macro's pd: the sleep state, high while rst_n or burst is low |
-| fs | output | The macro's fs: high for FAST_CYCLES (6) clocks after burst rises |
+| fs | output | The macro's fs: high for FAST_CYCLES (7) clocks after burst rises |
 | ready | output | High WAKE_CYCLES (24) clocks after burst rises, until burst falls |
 
 ## Using the macro in a lane
@@ -60,35 +60,46 @@ are over the five corners, typical is tt.
 
 | Figure | Unit | Limit | Min | Typical | Max | Worst corner |
 |---|---|---|---|---|---|---|
-| Full scale, X = Y = +200 mV | mV | at least 100 | 109.5 | 134.1 | 153.6 | ff_hot |
-| Nonlinearity, from the best bilinear fit | %FS | at most 3 (stretch 2) | 1.01 | 1.12 | 1.42 | ss_cold |
-| Highest load node | V | at most 0.35 | 0.300 | 0.314 | 0.336 | ss_hot |
-| Lowest load node | V | at least 0.10 (project) | 0.159 | 0.178 | 0.209 | ss_cold |
-| THD, X 1 MHz 400 mVpp, Y 150 mV | dBc | at most -28 | -46.9 | -46.7 | -36.5 | ff_hot |
-| -3 dB bandwidth into 200 fF | MHz | at least 40 | 43.0 | 52.8 | 60.2 | ss_hot |
-| Wake-up to 1% | ns | at most 200 | 121.8 | 135.2 | 163.6 | ss_cold |
-| Ten-burst product against the bilinear fit | %FS | at most 3 | 0.74 | 0.80 | 1.00 | ss_cold |
-| FVF loop phase margin | deg | at least 45 | 57.9 | 59.3 | 61.6 | ff_cold |
+| Full scale, X = Y = +200 mV | mV | at least 100 | 114.6 | 137.8 | 158.0 | ff_hot |
+| Nonlinearity, from the best bilinear fit | %FS | at most 3 (stretch 2) | 0.99 | 1.07 | 1.31 | ss_cold |
+| Nonlinearity, inputs centred, 11 x 11 grid | %FS | (project) | 1.12 | 1.19 | 1.51 | ff_hot |
+| Highest load node | V | at most 0.35 | 0.302 | 0.316 | 0.338 | ss_hot |
+| Lowest load node | V | at least 0.10 (project) | 0.157 | 0.176 | 0.207 | ss_cold |
+| THD, X 1 MHz 400 mVpp, Y 150 mV | dBc | at most -28 | -71.2 | -71.2 | -55.8 | ff_hot |
+| -3 dB bandwidth into 200 fF, X = 0, Y = +200 mV | MHz | at least 40 | 57.3 | 71.5 | 82.5 | ss_hot |
+| Wake-up to 1% | ns | at most 200 | 115.8 | 115.8 | 164.8 | ff_hot |
+| Ten-burst product against the bilinear fit | %FS | at most 3 | 0.70 | 0.77 | 0.98 | ff_hot |
+| FVF loop phase margin | deg | at least 45 | 54.4 | 65.8 | 71.1 | ff_hot |
 | CMFB loop phase margin | deg | at least 45 | 83.5 | 85.6 | 91.1 | ff_cold |
-| Model full scale against the transistors | % | at most 3 | 0.42 | 0.50 | 0.88 | ff_cold |
-| Output noise to 40 MHz, model, .noise estimate | uV rms | at most 1000 (stretch) | 820 | 881 | 974 | ss_hot |
+| Model full scale against the transistors | % | at most 3 | 0.44 | 0.53 | 0.92 | ff_cold |
+| Output noise to 40 MHz, model, .noise estimate | uV rms | at most 1000 (stretch) | 1028 | 1126 | 1286 | ss_hot |
 
 | Corner | Full scale (mV) | Nonlinearity (%FS) | THD (dBc) | Bandwidth (MHz) | Wake (ns) | Burst (%FS) |
 |---|---|---|---|---|---|---|
-| tt | 134.1 | 1.12 | -46.7 | 52.8 | 135.2 | 0.80 |
-| ss_cold | 153.6 | 1.42 | -45.3 | 53.3 | 163.6 | 1.00 |
-| ss_hot | 125.4 | 1.33 | -45.1 | 43.0 | 121.8 | 0.87 |
-| ff_cold | 132.7 | 1.01 | -46.9 | 60.2 | 126.3 | 0.74 |
-| ff_hot | 109.5 | 1.32 | -36.5 | 46.0 | 125.7 | 0.95 |
+| tt | 137.8 | 1.07 | -71.2 | 71.5 | 115.8 | 0.77 |
+| ss_cold | 158.0 | 1.31 | -61.2 | 70.0 | 164.4 | 0.88 |
+| ss_hot | 129.7 | 1.18 | -58.9 | 57.3 | 128.9 | 0.83 |
+| ff_cold | 136.1 | 0.99 | -60.3 | 82.5 | 153.2 | 0.70 |
+| ff_hot | 114.6 | 1.23 | -55.8 | 66.5 | 164.8 | 0.98 |
 
-At tt only, with 30 fixed-seed mismatch samples: X feedthrough at Y = 0 is 2.51 %FS as mean plus 3 sigma (limit
-4 %FS); the highest load node over all samples is 0.327 V; the output offset at X = Y = 0 is 8.4 %FS as mean plus
+The nonlinearity rows are the largest deviation from the least-squares bilinear fit of the grid: the transfer bench
+fits 9 x 9 points at 50 mV steps, with a Y driver that sits 8 mV (tt) to 22 mV (ff_hot) above vycm; the lanes bench
+fits 11 x 11 points at 40 mV steps with X and Y centred on vxcm and vycm within 0.2 mV (run without mismatch). The
+burst figures are against the bilinear fit of the burst bench's own grid, with the same Y driver as the transfer
+bench. The bandwidth is measured at X = 0 and Y = +200 mV; it falls toward the ends of the X range, to 32 to 39 MHz
+with X held at ±200 mV (a copy of the ac bench, extracted). Above 1 MHz the distortion grows: at 5 MHz the THD is
+-29.0 to -31.3 dBc (a copy of the THD bench, extracted).
+
+With 30 fixed-seed mismatch samples and the inputs centred, the worst lane's nonlinearity is 2.07 %FS at ff_hot and
+2.19 %FS at ff, 1.08 V, 85 C (lanes bench, in the sign-off run); doc/lanes.md gives the five corners. At tt only,
+with 30 samples of the feedthrough bench: X feedthrough at Y = 0 is 2.39 %FS as mean plus 3 sigma (limit 4 %FS);
+the highest load node over all samples is 0.331 V; the output offset at X = Y = 0 is -8.1 to +9.2 %FS as mean -/+
 3 sigma, against the project's own 3 %FS, which it does not meet (design notes, Rows still open). On wake no load
-node passes 0.344 V (ss_cold) before it settles.
+node passes its settled highest value (0.338 V at most, ss_hot).
 
 The stack margins (Vds - Vdsat of every device over the input grid) are rows of
-`signoff/notch_quad_schematic.toml`, on the schematic. M6 is 32 mV short of its 50 mV and the level-shift sinks 73 mV
-short at ff_hot, where the nonlinearity is 1.3 %FS (design notes, Rows still open).
+`signoff/notch_quad_schematic.toml`, on the schematic: every stack keeps its 50 mV at every corner, the load sinks
+with the least (50 mV at ss_cold).
 
 ![DC transfer at typical](transfer_tt.png)
 
@@ -107,33 +118,36 @@ for ready.
 
 A Python model (model/) composes block runs made inside the extracted circuit at each corner: the adders' gates
 against X and Y, the quad's drain-current law with its drains held, and the load and followers under a test current
-with their pole into 200 fF. Its full scale agrees with the transistors' within 0.42 to 0.88 % over the five corners
-(limit 3 %). Output noise at X = Y = 0 from .noise, integrated from 1 kHz to 40 MHz, is 820 to 974 uV rms (worst at
-ss_hot), an estimate against the 1 mV stretch goal. The long records are the model's (doc/model_records.md, `make
-model-records`): the deviation from the bilinear fit on a 41 x 41 grid, at most 1.15 %FS at tt, and the two-tone
-spectrum below. The model holds the static transfer and one pole only; the transistors' THD at 1 MHz is about 11 dB
-above its static value, so the model's intermodulation is a lower bound.
+with their pole into 200 fF. Its full scale agrees with the transistors' within 0.44 to 0.92 % over the five corners
+(limit 3 %). Output noise at X = Y = 0 from .noise, integrated from 1 kHz to 40 MHz, is 1028 to 1286 uV rms (worst at
+ss_hot), an estimate that misses the 1 mV stretch goal: the regulators of the FVF nodes add their current noise
+above a few MHz (design notes, Rows still open). The long records are the model's (doc/model_records.md, `make
+model-records`): the deviation from the bilinear fit on a 41 x 41 grid, at most 1.08 %FS at tt, and the two-tone
+spectrum below. The model holds the static transfer and one pole only, and the transistors' distortion grows with
+frequency above 1 MHz, so the model's intermodulation is a lower bound.
 
 ![Two-tone spectrum from the model](model_twotone.png)
 
 ## Input common modes and their tolerance
 
-A driver that sets the X common mode 15 mV off vxcm moves full scale by 1.6 to 1.9% (tt and ss_cold); a 10 mV
-supply droop, which vxcm follows, moves it by under 0.1% (`make xcm-tolerance`, schematic). Asleep, vxcm rises toward
-vdd - |Vtp| and vycm falls to 0 V; both settle within 30 ns of the wake edge with 100 fF on each pin.
+A driver that sets the X common mode 15 mV off vxcm moves full scale by 1.6 to 1.8% (tt and ss_cold); a 10 mV
+supply droop, which vxcm follows, moves it by under 0.1% (`make xcm-tolerance`, extracted). Asleep, vxcm rises toward
+vdd - |Vtp| and vycm falls to 0 V. With 100 fF on each pin, from pd's fall to within 1% of its step, vxcm settles in
+31 to 44 ns and vycm, fed through the M6 replica, settles last, in 76 to 128 ns (wake bench at the five corners,
+extracted, read from its record of the two pins); both settle before ready rises.
 
 ## Timing
 
 | Event | Time |
 |---|---|
-| pd falls to the product within 1% | 122 to 164 ns over the corners, extracted, with fs high for six clocks |
+| pd falls to the product within 1% | 116 to 165 ns over the corners, extracted, with fs high for seven clocks |
 | burst rises to ready (nq_sleep) | 24 clocks, 240 ns at 100 MHz |
-| burst rises to fs falling (nq_sleep) | 6 clocks, 60 ns |
+| burst rises to fs falling (nq_sleep) | 7 clocks, 70 ns |
 | burst falls to pd and ready | at once (asynchronous) |
 
-Without fs the wake-up at ss_cold exceeds 200 ns. nq_sleep is checked in Icarus against a reference model of this
+The fast clocks are what bring the wake under 200 ns: with six of them it was 207 ns at ss_cold (design notes). nq_sleep is checked in Icarus against a reference model of this
 protocol at every clock (tb/nq_sleep_tb.sv), passes a reset test with no unknown output, and goes through the stock
-OpenROAD flow on IHP SG13G2: 22 cells, routed with no violation, worst setup slack 4.26 ns and hold slack 0.146 ns
+OpenROAD flow on IHP SG13G2: 22 cells, routed with no violation, worst setup slack 4.26 ns and hold slack 0.140 ns
 over the slow and fast corners with a 5% derate, with rst_n and burst launched 300 ps after the rising clock edge
 (`signoff run signoff/notch_quad.toml`, benches logic_bench, logic_reset and logic_flow).
 
@@ -145,14 +159,14 @@ transistors with the kit's layout extracted, clock running at 100 MHz.
 
 | State | Corner | Macro | Controller | Total | Limit |
 |---|---|---|---|---|---|
-| Awake, X = Y = +200 mV | tt | 166.0 uW (with the 10 uA reference) | 14.4 uW | 180.5 uW | at most 200 uW at tt |
-| Awake, X = Y = +200 mV | ff_cold, ff_hot | 196.4, 195.8 uW | 18.0, 18.7 uW | 214.4, 214.5 uW | |
-| Awake, X = Y = +200 mV | ss_cold, ss_hot | 136.8, 139.5 uW | 11.5, 11.6 uW | 148.3, 151.1 uW | |
-| Asleep, 100 clocks | ff_hot | 0.231 uA | 0.201 uA | 0.432 uA | at most 0.5 uA at ff_hot |
-| Asleep, 100 clocks | tt | 0.016 uA | 0.011 uA | 0.027 uA | |
+| Awake, X = Y = +200 mV | tt | 165.8 uW (with the 10 uA reference) | 14.4 uW | 180.3 uW | at most 200 uW at tt |
+| Awake, X = Y = +200 mV | ff_cold, ff_hot | 194.0, 193.4 uW | 18.0, 18.7 uW | 212.0, 212.2 uW | |
+| Awake, X = Y = +200 mV | ss_cold, ss_hot | 139.3, 140.7 uW | 11.5, 11.6 uW | 150.8, 152.3 uW | |
+| Asleep, 100 clocks | ff_hot | 0.201 uA | 0.197 uA | 0.398 uA | at most 0.5 uA at ff_hot |
+| Asleep, 100 clocks | tt | 0.031 uA | 0.012 uA | 0.043 uA | |
 
 Asleep, the controller's clock passes one OR gate held high by the sleep state, so no flop toggles; at ff_hot its
-share is mostly the leakage of its 21 cells.
+share is mostly the leakage of its 20 cells.
 
 ## What changed from the published 0.9 V design, and why
 
@@ -162,31 +176,32 @@ Low Power CMOS Analog Multiplier (section III) reports its design at 0.9 V in a 
 **Thresholds.** The sg13_lv nMOS threshold is 0.13 to 0.28 V and the pMOS one 0.30 to 0.41 V over the corners
 (`make char`, single devices; design notes, Device characterisation). In the FVF adder of section II.B the feedback
 device Mf's gate sits on M6's drain; with so low an nMOS threshold that node leaves M6 in triode (Vds - Vdsat of
--54 mV at tt in the first prototype). Mf's gate is therefore held about 0.5 V below the FVF node by a buffer and an
-rppd level shift whose current grows with vdd and falling Vtn.
+-54 mV at tt in the first prototype). Mf's gate is therefore driven by a slow regulator that holds the FVF node at
+the switching point of a pMOS against two nMOS diodes, whose process and temperature spreads cancel, so the node no
+longer depends on Mf's threshold.
 
 **Departure from square law.** The cancellation of section II.A assumes Id = K(Vsg - |Vtp|)². At a 1.4 um quad
 length and 0.22 V of overdrive the model's fit of the extracted quad gives Id = K Vov² (1 + c1 Vov + c2 Vov²) with
 c1 = 0.82 /V and c2 = -0.56 /V² at tt, 15% above square law at the operating point; shorter devices depart further.
-With L = 1.4 um the nonlinearity is 1.01 to 1.42 %FS over the corners against the paper's 0.7%. The V-to-I devices
+With L = 1.4 um the nonlinearity is 0.99 to 1.31 %FS over the corners against the paper's 0.7%. The V-to-I devices
 that replace section II.C's input stage run at 0.17 V of overdrive for the same reason: at lower overdrive the
 low-current side reached weak inversion and the nonlinearity was 3.0% at ss_cold.
 
-**Headroom.** At 1.08 V the stack of V-to-I device, M6, quad and tail leaves tens of mV per device: the V-to-I
-devices keep 50 mV at ss_cold and M6 is 32 mV short at ff_hot (headroom bench, schematic), the trade recorded in the
-design notes. The quad sources share one pMOS tail instead of the supply, so the quad current no longer follows
+**Headroom.** At 1.08 V the stack of V-to-I device, M6, quad and tail leaves tens of mV per device beyond the 50 mV
+that each keeps: with the FVF node held between their needs, the V-to-I devices keep 131 mV and M6 119 mV at their
+tightest corner, ss_hot (headroom bench, schematic). The quad sources share one pMOS tail instead of the supply, so the quad current no longer follows
 the supply.
 
 **Loads.** The paper's 10 kOhm resistors drive nothing. Here 21 kOhm of rppd a side (17 to 21 kOhm effective, model)
 with weak-inversion sinks under common-mode feedback keep the load nodes between the sinks' Vdsat plus 50 mV and
-0.35 V (highest 0.336 V, extracted), and pMOS followers drive the 200 fF next stage at 43 MHz or more.
-The supply, the references and the 200 fF stage raise the power from 31.8 uW to 180.5 uW at typical, the controller included.
+0.35 V (highest 0.338 V, extracted), and pMOS followers drive the 200 fF next stage at 57 MHz or more.
+The supply, the references and the 200 fF stage raise the power from 31.8 uW to 180.3 uW at typical, the controller included.
 
 | Published design | notch-quad | Reason |
 |---|---|---|
 | Quad sources at VDD | One shared pMOS tail, quad well on VS | The quad current would follow the 1.08 to 1.32 V supply |
 | X through an input stage into each adder | One pMOS V-to-I device per adder, centred on vxcm | The adder current is set by the bias at every corner |
-| Mf's gate on the FVF node | Mf's gate about 0.5 V below it, through a buffer and an rppd shift | Low nMOS thresholds leave M6 in triode otherwise |
+| Mf's gate on the FVF node | Mf's gate driven by a regulator that holds the FVF node at a replica's level | Low nMOS thresholds leave M6 in triode otherwise, and the node must not follow Mf's threshold |
 | Fixed Y common mode | Y centred on the macro's M6 replica vycm | M6's drain margin would fall by twice any fall in Vtn |
 | Short-channel quad | Quad L 1.4 um at 0.22 V overdrive | The square-law cancellation is the linearity |
 | 10 kOhm loads, no buffer | 21 kOhm rppd, sinks under CMFB, pMOS followers into 200 fF | Gain, a bounded load window and the next stage |
