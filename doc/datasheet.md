@@ -84,14 +84,17 @@ are over the five corners, typical is tt.
 
 The nonlinearity rows are the largest deviation from the least-squares bilinear fit of the grid: the transfer bench
 fits 9 x 9 points at 50 mV steps, with a Y driver that sits 8 mV (tt) to 22 mV (ff_hot) above vycm; the lanes bench
-fits 11 x 11 points at 40 mV steps with X and Y centred on vxcm and vycm within 0.2 mV (run without mismatch). The
+fits 11 x 11 points at 40 mV steps with X and Y centred on vxcm and vycm within 0.2 mV (`signoff sim` of the lanes
+bench at the five corners without mismatch). The
 burst figures are against the bilinear fit of the burst bench's own grid, with the same Y driver as the transfer
 bench. The bandwidth is measured at X = 0 and Y = +200 mV; it falls toward the ends of the X range, to 32 to 39 MHz
 with X held at ±200 mV (a copy of the ac bench, extracted). Above 1 MHz the distortion grows: at 5 MHz the THD is
 -29.0 to -31.3 dBc (a copy of the THD bench, extracted).
 
 With 30 fixed-seed mismatch samples and the inputs centred, the worst lane's nonlinearity is 2.07 %FS at ff_hot and
-2.19 %FS at ff, 1.08 V, 85 C (lanes bench, in the sign-off run); doc/lanes.md gives the five corners. At tt only,
+2.19 %FS at ff, 1.08 V, 85 C (lanes bench, in the sign-off run). doc/lanes.md gives the five corners (`make
+lanes`): every lane within 2.09 %FS and 106.8 mV of full scale or more, but 4 of 30 samples at ss_hot put a load
+node just over 0.35 V (0.353 V at worst), which stays open. At tt only,
 with 30 samples of the feedthrough bench: X feedthrough at Y = 0 is 2.39 %FS as mean plus 3 sigma (limit 4 %FS);
 the highest load node over all samples is 0.331 V; the output offset at X = Y = 0 is -8.1 to +9.2 %FS as mean -/+
 3 sigma, against the project's own 3 %FS, which it does not meet (design notes, Rows still open). On wake no load
