@@ -29,7 +29,7 @@ switch. Four flipped-voltage-follower adders form the gate voltages g = y + a x 
   nMOS diodes: vfr sits where the pMOS current equals the stack's. Two nMOS thresholds against one pMOS threshold
   cancel the process spread, and their temperature slopes cancel too, so vfr is 0.65 to 0.68 V at every corner of
   1.08 V (ss_cold, ss_hot, and ff at 85 C) and rises by about half the supply step (0.74 V at tt, 0.83 to 0.85 V at
-  1.32 V). That is the middle of f's window: M6 needs f above the highest gate plus its Vdsat and 50 mV, about
+  1.32 V; operating points of the schematic at the five corners and the four crossings). That is the middle of f's window: M6 needs f above the highest gate plus its Vdsat and 50 mV, about
   0.58 V at worst, and the V-to-I device needs f below vda less its Vdsat at 8 uA and 50 mV, about 0.76 V at 1.08 V.
 * **Mf is 3.5/0.5 um**, a quarter of its old width, so gf stays at 0.15 V or more at ff_hot, where the
   regulator's pull-down mirror must stay near saturation.
@@ -162,10 +162,11 @@ schematic), in mV. The project asks 50 mV everywhere.
 The FVF node f sits at vfr, which leaves M6 119 mV and the V-to-I devices 131 mV at their tightest corner, ss_hot.
 Each regulator runs balanced: the smaller half of its pair carries at least 0.486 of the pair's current at every
 grid point and corner (regulator_balance, 0.25 asked), so it is far from the rail at which the old f-node buffer
-lost f. The margins of the regulator's own devices are not rows: in weak inversion their Vdsat is about 0.1 V, and
-at the ends of the 11 x 11 grid Ma keeps at least 40 mV (ss_hot) and the pull-down mirror Meb sits at the edge of
-saturation at ff_hot (-4 mV), where gf is lowest, which only shifts f by a few mV (scratch grid on the schematic,
-inputs centred).
+lost f. The level-shift sinks' headroom row went with the sinks, and this balance row stands in its place. The
+margins of the regulator's own devices are not rows, and a 50 mV row on them would miss: in weak inversion their
+Vdsat is about 0.1 V, and at the ends of the 11 x 11 grid Ma keeps at least 40 mV (ss_hot) and the pull-down mirror
+Meb sits at the edge of saturation at ff_hot (-4 mV), where gf is lowest, which only shifts f by a few mV (scratch
+grid on the schematic, inputs centred).
 
 Input common modes
 ------------------

@@ -46,15 +46,21 @@ def test_rppd_gains_extblock_over_body_and_heads(tmp_path):
     assert extblock(path, "gds_post_rppd") == [(-0.68, -10.71, 0.68, 10.71)]
 
 
-def test_other_layers_are_kept(tmp_path):
-    path = gds("gds_post_rppd", tmp_path)
+def posted(case, tmp_path):
+    """The case's cell after gds_post, checked to keep every rectangle that the case draws."""
+    path = gds(case, tmp_path)
     run(path)
     layout = db.Layout()
     layout.read(str(path))
-    cell = layout.cell("gds_post_rppd")
-    for layer, datatype, *box in rectangles("gds_post_rppd"):
+    cell = layout.cell(case)
+    for layer, datatype, *box in rectangles(case):
         region = db.Region(cell.shapes(layout.find_layer(layer, datatype)))
         assert (db.Region(db.DBox(*box).to_itype(layout.dbu)) - region).is_empty(), (layer, box)
+    return layout, cell
+
+
+def test_other_layers_are_kept(tmp_path):
+    posted("gds_post_rppd", tmp_path)
 
 
 def test_close_bodies_share_extblock_far_ones_do_not(tmp_path):
@@ -110,17 +116,10 @@ def test_rhigh_gains_extblock_and_nsd_rppd_extblock_alone(tmp_path):
 
 
 def test_rhigh_labels_are_taken_away_other_shapes_kept(tmp_path):
-    path = gds("gds_post_rhigh", tmp_path)
-    run(path)
-    layout = db.Layout()
-    layout.read(str(path))
-    cell = layout.cell("gds_post_rhigh")
+    layout, cell = posted("gds_post_rhigh", tmp_path)
     texts = [s.text_string for i in layout.layer_indexes() for s in cell.shapes(i).each(db.Shapes.STexts)]
     assert len(labels("gds_post_rhigh")) == 2
     assert texts == []
-    for layer, datatype, *box in rectangles("gds_post_rhigh"):
-        region = db.Region(cell.shapes(layout.find_layer(layer, datatype)))
-        assert (db.Region(db.DBox(*box).to_itype(layout.dbu)) - region).is_empty(), (layer, box)
 
 
 def test_rhigh_label_on_no_body_fails(tmp_path):

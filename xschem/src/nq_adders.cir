@@ -1,6 +1,6 @@
 * nq_adders: four FVF voltage adders, g = y + a x - b
-* A slow transconductor holds each FVF node f at vfr, the switching point of a replica of an nMOS pair and a
-* pMOS, by trimming Mf's gate gf; Cl carries the fast part of the loop from f to gf. f then sits where both M6
+* A slow transconductor holds each FVF node f at vfr, the switching point of a pMOS against two stacked nMOS
+* diodes, by trimming Mf's gate gf; Cl carries the fast part of the loop from f to gf. f then sits where both M6
 * and the V-to-I device keep their margin, whatever Mf's threshold, and nothing but Mv and M6 draws from f.
 * Currents in brackets are the tt operating point of the schematic at X = Y = 0 (drain current, uA).
 * io: vdd vss
@@ -13,18 +13,18 @@ XMpi pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; pd inverter (tt off)
 XMni pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; pd inverter (tt off)
 XMfp fsb fs vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; fs inverter (tt off)
 XMfn fsb fs vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; fs inverter (tt off)
-XMrp vfr vfr vda vdd sg13_lv_pmos w=5u l=4u ng=1 ; reference, p side: its weight against the n stack puts vfr 0.65 V at 1.08 V at every process and temperature (tt 0.84)
+XMrp vfr vfr vda vdd sg13_lv_pmos w=5u l=4u ng=1 ; reference, p side: its weight against the n stack puts vfr at 0.65 to 0.68 V at 1.08 V at every process and temperature (tt 0.84)
 XMrn vfr vfr rsn vss sg13_lv_nmos w=1u l=4u ng=1 ; reference, n side over Mrd: two nMOS thresholds against one pMOS threshold cancel the process spread (tt 0.84)
 XMrd rsn rsn vss vss sg13_lv_nmos w=1u l=4u ng=1 ; reference, n diode (tt 0.84)
 XMv1 f1 xp vda vda sg13_lv_pmos w=4u l=1.5u ng=1 ; V-to-I: 3.75 uA at Vov 0.17 V, the largest that the supply allows; 6 um2 for matching (tt 3.68)
 XM61 f1 yp g1 vss sg13_lv_nmos w=5.8u l=2.5u ng=1 ; follower M6: 14.5 um2 for its share of the output offset; W/L sets a = sqrt(K5/K6), about 0.5 (tt 3.68)
-XMf1 g1 gf1 vss vss sg13_lv_nmos w=3.5u l=0.5u ng=1 ; FVF sink: narrow, so gf stays above 0.15 V at ff_hot and the transconductor's outputs stay saturated (tt 3.68)
-XMa1 da1 f1 ta1 vss sg13_lv_nmos w=1u l=1u ng=1 ; transconductor pair, f side: W/L 1 keeps its drain 50 mV clear at ss_hot (tt 1.00)
+XMf1 g1 gf1 vss vss sg13_lv_nmos w=3.5u l=0.5u ng=1 ; FVF sink: narrow, so gf stays at 0.15 V or more at ff_hot and the transconductor's pull-down stays at the edge of saturation (tt 3.68)
+XMa1 da1 f1 ta1 vss sg13_lv_nmos w=1u l=1u ng=1 ; transconductor pair, f side: W/L 1 keeps its drain 40 mV clear at ss_hot (tt 1.00)
 XMb1 db1 vfr tb1 vss sg13_lv_nmos w=1u l=1u ng=1 ; transconductor pair, reference side, as Ma (tt 0.99)
 XMta1 ta1 vbn bs vss sg13_lv_nmos w=2u l=2u ng=1 ; tail a side, an n-unit at twice its length, about 1 uA: less current noise into gf than a whole unit, and still enough to slew gf on wake; a tail a side leaves the degeneration no current at balance (tt 1.00)
 XMtb1 tb1 vbn bs vss sg13_lv_nmos w=2u l=2u ng=1 ; tail, as Mta (tt 1.00)
 XRd1 ta1 tb1 vss rhigh w=0.5e-6 l=200e-6 b=0 m=1 ; degeneration, about 0.5 MOhm: 1.3 uS keeps the regulation's crossing at 4 to 7 MHz, under the fast loop through Cl
-XMca1 da1 da1 vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ; p mirror diode: L 2 um for a 1% current match, whose error moves f by the mismatch over 1.6 uS (tt 1.00)
+XMca1 da1 da1 vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ; p mirror diode: L 2 um for a 1% current match, whose error moves f by the mismatch over 1.3 uS (tt 1.00)
 XMoa1 gf1 da1 vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ; p mirror, pulls gf up (tt 1.01)
 XMcb1 db1 db1 vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ; p mirror diode, reference side, as Mca (tt 0.99)
 XMob1 eb1 db1 vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ; p mirror into the n mirror (tt 1.00)
