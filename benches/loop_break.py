@@ -1,6 +1,7 @@
 """Loop gain of a loop inside a leaf, by Middlebrook's double injection at a cut.
 
     python3 benches/loop_break.py benches/adder_loop.sp
+    python3 benches/loop_break.py benches/adder_fast_loop.sp --from-peak
 
 Runs as a command bench: it reads the cells from $SIGNOFF_NETLIST, cuts each loop named by a line
 `*@break SUBCKT NODE PIN [PIN ...]` of the deck, where a PIN is INSTANCE:PIN or gates@NET (the gate of every MOS on
@@ -12,13 +13,21 @@ the script adds
     vbrk_NODE NODE OLD dc 0 ac 0     voltage injection, + on the forward side
     ibrk_NODE 0 NODE dc 0 ac 0       current injection into the forward side
 
-so the circuit is unchanged until the deck raises an acmag. Every %cut% in the deck becomes the instance path from
+so the circuit is unchanged until the deck raises an acmag. A line `*@hold SUBCKT NODE PIN [PIN ...]`, in the same
+form, moves its pins onto NODE and adds
+
+    lhold_NODE NODE OLD 1e6          1 MH: NODE takes OLD's DC level
+    chold_NODE NODE 0 1              1 F: and is held still at every frequency of the run
+
+so that a loop which passes those pins is opened at AC while its operating point stays. Every %cut% in the deck
+becomes the instance path from
 the top subcircuit to the cut one (xadd. in the schematic, nothing in the flat extracted top). The deck, run after
 $SIGNOFF_HEADER in $SIGNOFF_DIR, writes for each loop TAG a voltage-injection record TAG_v.dat (forward and return
 voltages) and a current-injection record TAG_i.dat (current through vbrk, 1 A injected), and a line
 `TAG X_MV Y_MV LOOP` in loops.lst. The script forms Tv = -v_return / v_forward and Ti = i_return / i_forward, finds
 the phase margin of each loop, writes the worst as OUT.dat (frequency, Tv, Ti) for `nqmeas loop --middlebrook` and
-prints that command's figures.
+prints that command's figures. With --from-peak every loop is read as a band-pass one, at the first fall of |T| after
+its peak (`nqmeas loop --from-peak`).
 """
 
 import os
@@ -45,17 +54,20 @@ class LoopError(Exception):
     pass
 
 
-def parse_breaks(deck):
-    """Each break a list of alternatives (subckt, node, pins); a pin is ("pin", instance, number) or ("gates", net)."""
+def parse_breaks(deck, directive="*@break"):
+    """Each break a list of alternatives (subckt, node, pins); a pin is ("pin", instance, number) or ("gates", net).
+
+    With directive "*@hold" it reads the holds, which may be none.
+    """
     breaks = []
     for line in deck.splitlines():
-        if not line.startswith("*@break"):
+        if not line.startswith(directive):
             continue
         alternatives = []
-        for part in line[len("*@break"):].split("||"):
+        for part in line[len(directive):].split("||"):
             words = part.split()
             if len(words) < 3:
-                raise LoopError(f"break needs SUBCKT NODE PIN: {line!r}")
+                raise LoopError(f"{directive[2:]} needs SUBCKT NODE PIN: {line!r}")
             pins = []
             for word in words[2:]:
                 if word.lower().startswith("gates@"):
@@ -70,7 +82,7 @@ def parse_breaks(deck):
                 pins.append(("pin", name.lower(), int(pin)))
             alternatives.append((words[0].lower(), words[1].lower(), pins))
         breaks.append(alternatives)
-    if not breaks:
+    if not breaks and directive == "*@break":
         raise LoopError("the deck names no *@break")
     return breaks
 
@@ -105,7 +117,7 @@ def instance_path(lines, subckt):
     return "".join(f"{name}." for name in reversed(path))
 
 
-def cut_one(lines, subckt, node, pins, start, end):
+def cut_one(lines, subckt, node, pins, start, end, hold=False):
     body = range(start + 1, end)
     known = {w.lower() for i in body for w in lines[i].split()[1:] if "=" not in w}
     known |= set(lines[start].lower().split()[2:])
@@ -139,21 +151,24 @@ def cut_one(lines, subckt, node, pins, start, end):
     if len(old) != 1:
         raise LoopError(f"pins of break {node} sit on different nets: {sorted(old)}")
     net = old.pop()
-    lines[end:end] = [f"vbrk_{node} {node} {net} dc 0 ac 0", f"ibrk_{node} 0 {node} dc 0 ac 0"]
+    if hold:
+        lines[end:end] = [f"lhold_{node} {node} {net} 1e6", f"chold_{node} {node} 0 1"]
+    else:
+        lines[end:end] = [f"vbrk_{node} {node} {net} dc 0 ac 0", f"ibrk_{node} 0 {node} dc 0 ac 0"]
 
 
-def cut_netlist(netlist, breaks, context=""):
-    """The cut netlist and the instance path to the cut subcircuit (the same for every break).
+def cut_netlist(netlist, breaks, context="", holds=()):
+    """The cut netlist and the instance path to the cut subcircuit (the same for every break and hold).
 
     context is further text (the deck with its includes) in which the subcircuits above the cut one may be defined.
     """
     lines = netlist.splitlines()
     paths = set()
-    for alternatives in breaks:
+    for hold, alternatives in [(False, a) for a in breaks] + [(True, a) for a in holds]:
         for subckt, node, pins in alternatives:
             found = subckt_range(lines, subckt)
             if found is not None:
-                cut_one(lines, subckt, node, pins, *found)
+                cut_one(lines, subckt, node, pins, *found, hold=hold)
                 paths.add(instance_path(lines + context.splitlines(), subckt))
                 break
         else:
@@ -246,7 +261,7 @@ def read_manifest(path):
     return loops
 
 
-def assess(folder, loops):
+def assess(folder, loops, from_peak=False):
     """Phase margin of every loop, in list order: (tag, x_mv, y_mv, loop, pm, frequency, tv, ti)."""
     results = []
     for tag, x_mv, y_mv, loop in loops:
@@ -254,7 +269,7 @@ def assess(folder, loops):
         frequency_i, (ib,) = read_wrdata(str(Path(folder) / f"{tag}_i.dat"), 1, complex_values=True)
         tv, ti = return_ratios(frequency_v, vf, vr, frequency_i, ib)
         try:
-            pm, _, _ = phase_margin(frequency_v, middlebrook(tv, ti))
+            pm, _, _ = phase_margin(frequency_v, middlebrook(tv, ti), from_peak=from_peak)
         except MeasurementError as error:
             raise MeasurementError(f"loop {tag}: {error}") from None
         results.append((tag, x_mv, y_mv, loop, pm, frequency_v, tv, ti))
@@ -270,7 +285,7 @@ def write_record(path, frequency, tv, ti):
     np.savetxt(path, np.column_stack(columns), fmt="%.10e")
 
 
-def run(deck_path, out_name):
+def run(deck_path, out_name, from_peak=False):
     env = {name: os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")}
     missing = [name for name, value in env.items() if not value]
     if missing:
@@ -281,7 +296,7 @@ def run(deck_path, out_name):
 
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
     body = drop_defined(inline_includes(deck, ROOT), netlist)
-    cut, path = cut_netlist(netlist, parse_breaks(deck), body)
+    cut, path = cut_netlist(netlist, parse_breaks(deck), body, parse_breaks(deck, "*@hold"))
     (folder / "cells_cut.spice").write_text(cut)
     body = body.replace("%cut%", path)
     (folder / ".spiceinit").write_text(spiceinit(header))
@@ -298,7 +313,7 @@ def run(deck_path, out_name):
     if done.returncode != 0 or errors:
         raise LoopError(f"ngspice failed (status {done.returncode}): {errors[:3]}; see {folder / 'run.log'}")
 
-    results = assess(folder, read_manifest(folder / "loops.lst"))
+    results = assess(folder, read_manifest(folder / "loops.lst"), from_peak)
     with open(folder / "loops.txt", "w") as table:
         table.write("tag x_mv y_mv loop pm_deg\n")
         for tag, x_mv, y_mv, loop, pm, *_ in results:
@@ -307,7 +322,8 @@ def run(deck_path, out_name):
     write_record(folder / out_name, frequency, tv, ti)
 
     done = subprocess.run(
-        [sys.executable, "-m", "nqmeas", "loop", str(folder / out_name), "--middlebrook"],
+        [sys.executable, "-m", "nqmeas", "loop", str(folder / out_name), "--middlebrook"]
+        + (["--from-peak"] if from_peak else []),
         cwd=ROOT, capture_output=True, text=True,
     )
     sys.stderr.write(done.stderr)
@@ -321,12 +337,13 @@ def run(deck_path, out_name):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: loop_break.py DECK", file=sys.stderr)
+    options = argv[2:]
+    if len(argv) < 2 or options not in ([], ["--from-peak"]):
+        print("usage: loop_break.py DECK [--from-peak]", file=sys.stderr)
         return 2
     deck = Path(argv[1])
     try:
-        run(deck if deck.is_absolute() else ROOT / deck, f"{deck.stem}.dat")
+        run(deck if deck.is_absolute() else ROOT / deck, f"{deck.stem}.dat", bool(options))
     except (LoopError, MeasurementError, OSError) as error:
         print(f"loop_break: {error}", file=sys.stderr)
         return 1

@@ -48,8 +48,9 @@ def run_loop(options):
         loop_gain = middlebrook(tv, ti)
     else:
         frequency, (loop_gain,) = read_wrdata(options.file, 1, complex_values=True)
-    margin, crossing, gain_db = phase_margin(frequency, loop_gain)
-    return {"pm_deg": margin, "ugf_mhz": crossing / 1e6, "dc_gain_db": gain_db}
+    margin, crossing, gain_db = phase_margin(frequency, loop_gain, from_peak=options.from_peak)
+    gain = "peak_gain_db" if options.from_peak else "dc_gain_db"
+    return {"pm_deg": margin, "ugf_mhz": crossing / 1e6, gain: gain_db}
 
 
 def run_settle(options):
@@ -106,6 +107,7 @@ def parser():
     command = commands.add_parser("loop", help="phase margin of a loop gain (frequency, complex T)")
     command.add_argument("file")
     command.add_argument("--middlebrook", action="store_true", help="file holds Tv and Ti, combined into T")
+    command.add_argument("--from-peak", action="store_true", help="band-pass loop: read the first fall after the peak")
     command.set_defaults(run=run_loop)
 
     command = commands.add_parser("settle", help="settling time after an edge (time, vout)")

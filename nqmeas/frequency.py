@@ -43,27 +43,35 @@ def _log_crossing(frequency, level_db, index, target_db):
     return 10 ** (u0 + fraction * (u1 - u0)), fraction
 
 
-def phase_margin(frequency, loop_gain):
-    """(pm_deg, ugf_hz, dc_gain_db) at the first fall of |T| through 1."""
+def phase_margin(frequency, loop_gain, from_peak=False):
+    """(pm_deg, ugf_hz, gain_db) at the first fall of |T| through 1.
+
+    gain_db is |T| at the lowest frequency. With from_peak the loop is a band-pass one, whose T is coupled through a
+    capacitor and falls towards zero at low frequency: the margin is read at the first fall after the peak of |T|,
+    where T must be positive, and gain_db is the peak.
+    """
     frequency, loop_gain = _check_frequency(frequency, loop_gain)
     magnitude = np.abs(loop_gain)
-    if loop_gain[0].real <= 0:
+    start = int(np.argmax(magnitude)) if from_peak else 0
+    where = "at the peak" if from_peak else "at the lowest frequency"
+    if loop_gain[start].real <= 0:
         raise MeasurementError(
-            f"T at {frequency[0]:g} Hz is {loop_gain[0]:.4g}, not positive: positive feedback or wrong sign"
+            f"T at {frequency[start]:g} Hz is {loop_gain[start]:.4g}, not positive: positive feedback or wrong sign"
         )
-    if magnitude[0] <= 1:
-        raise MeasurementError(f"|T| is {magnitude[0]:.4g} at the lowest frequency, no gain to cross")
+    if magnitude[start] <= 1:
+        raise MeasurementError(f"|T| is {magnitude[start]:.4g} {where}, no gain to cross")
 
-    below = np.flatnonzero(magnitude < 1)
+    below = np.flatnonzero(magnitude[start:] < 1)
     if len(below) == 0:
         raise MeasurementError(f"|T| never falls below 1 up to {frequency[-1]:g} Hz")
-    index = below[0] - 1
+    index = start + below[0] - 1
 
     level_db = 20 * np.log10(np.maximum(magnitude, 1e-300))
     crossing, fraction = _log_crossing(frequency, level_db, index, 0.0)
-    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
-    phase_at_crossing = phase[index] + fraction * (phase[index + 1] - phase[index])
-    return 180 + phase_at_crossing, crossing, level_db[0]
+    phase = np.degrees(np.unwrap(np.angle(loop_gain[start:])))
+    at = index - start
+    phase_at_crossing = phase[at] + fraction * (phase[at + 1] - phase[at])
+    return 180 + phase_at_crossing, crossing, level_db[start]
 
 
 def bandwidth(frequency, response):

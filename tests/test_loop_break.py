@@ -65,6 +65,36 @@ def test_cut_by_gates_on_a_net_moves_only_gates():
     assert "XR1 d g vss rppd w=1u l=10u m=1 b=0" in lines
 
 
+def test_hold_moves_pins_onto_a_held_node():
+    breaks = [[("amp", "gb", pins(("xm1", 2)))]]
+    holds = [[("amp", "hd", pins(("xm2", 1)))]]
+    cut, path = lb.cut_netlist(NETLIST, breaks, "", holds)
+    lines = cut.splitlines()
+    assert "XM1 d gb vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1" in lines
+    assert "XM2 hd g vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1" in lines
+    ends = lines.index(".ends amp")
+    assert lines[ends - 4:ends] == ["vbrk_gb gb g dc 0 ac 0", "ibrk_gb 0 gb dc 0 ac 0",
+                                    "lhold_hd hd d2 1e6", "chold_hd hd 0 1"]
+    assert path == ""
+
+
+def test_hold_refused_on_a_taken_node_or_two_nets():
+    breaks = [[("amp", "gb", pins(("xm1", 2)))]]
+    for holds in ([[("amp", "gb", pins(("xm2", 1)))]], [[("amp", "hd", pins(("xm2", 1), ("xm2", 3)))]]):
+        with pytest.raises(lb.LoopError):
+            lb.cut_netlist(NETLIST, breaks, "", holds)
+
+
+def test_holds_parsed_and_optional():
+    deck = "* t\n*@break nq_adders gb1 XMf1:2\n*@hold nq_adders ha1 XMa1:2 || notch_quad ha1 gates@xadd_f1\n"
+    assert lb.parse_breaks(deck, "*@hold") == [[("nq_adders", "ha1", pins(("xma1", 2))),
+                                                 ("notch_quad", "ha1", [("gates", "xadd_f1")])]]
+    assert lb.parse_breaks(deck) == [[("nq_adders", "gb1", pins(("xmf1", 2)))]]
+    assert lb.parse_breaks("* t\n*@break a b X1:2\n", "*@hold") == []
+    with pytest.raises(lb.LoopError):
+        lb.parse_breaks("* t\n*@hold nq_adders ha1\n", "*@hold")
+
+
 TOP = """* drawn top, flat
 .subckt top a b
 X1 d g vss vss sg13_lv_nmos w=1u l=1u
@@ -204,14 +234,14 @@ def toy_loop_gain(f):
     return 1e-3 * (zo * zb / (zo + zb)) * zr / zb
 
 
-def toy_run(tmp_path, monkeypatch, deck_text):
+def toy_run(tmp_path, monkeypatch, deck_text, cells=TOY_CELLS):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice not found on PATH")
     kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
     if not kit.is_file():
         pytest.fail(f"{kit} not found")
     (tmp_path / "header.spice").write_text(f".lib {kit} mos_tt\n.temp 27\n")
-    (tmp_path / "cells.spice").write_text(TOY_CELLS)
+    (tmp_path / "cells.spice").write_text(cells)
     (tmp_path / "toy_loop.sp").write_text(deck_text)
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
@@ -231,6 +261,25 @@ def test_toy_loop_known_answer(tmp_path, monkeypatch, capsys):
     assert float(printed["ugf_mhz"]) == pytest.approx(ugf / 1e6, rel=1e-3)
 
 
+# The toy with a second path from o back into r through a buffer e2; holding e2's input opens that path at AC, so
+# the loop gain read at f is the toy's own again, while without the hold it is not.
+TOY_SECOND_PATH = TOY_CELLS.replace(".ends toy", "e2 s vss o vss 1\ng2 r vss s vss 20u\n.ends toy")
+
+
+def test_hold_opens_a_second_path_at_ac(tmp_path, monkeypatch, capsys):
+    held = TOY_DECK.replace("*@break toy f rin:1 cin:1 g1:3", "*@break toy f rin:1 cin:1 g1:3\n*@hold toy h e2:3")
+    toy_run(tmp_path, monkeypatch, held, TOY_SECOND_PATH)
+    assert "lhold_h h o 1e6" in (tmp_path / "cells_cut.spice").read_text().splitlines()
+    data = np.loadtxt(tmp_path / "toy_loop.dat")
+    t = lb.middlebrook(data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4])
+    assert np.allclose(t, toy_loop_gain(data[:, 0]), rtol=1e-4)
+    capsys.readouterr()
+    toy_run(tmp_path, monkeypatch, TOY_DECK, TOY_SECOND_PATH)
+    data = np.loadtxt(tmp_path / "toy_loop.dat")
+    t = lb.middlebrook(data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4])
+    assert abs(t[0] / toy_loop_gain(data[:1, 0])[0] - 1) > 0.5
+
+
 def test_toy_loop_fails_on_ngspice_error(tmp_path, monkeypatch):
     with pytest.raises(lb.LoopError):
         toy_run(tmp_path, monkeypatch, TOY_DECK.replace("i(v.xdut.vbrk_f)", "i(v.xdut.nosource)"))
@@ -239,6 +288,13 @@ def test_toy_loop_fails_on_ngspice_error(tmp_path, monkeypatch):
 def test_toy_loop_fails_without_records(tmp_path, monkeypatch):
     with pytest.raises(lb.MeasurementError):
         toy_run(tmp_path, monkeypatch, TOY_DECK.replace('echo "toy 0 0 1" >> loops.lst', ""))
+
+
+def test_usage_takes_only_from_peak(capsys):
+    assert lb.main(["loop_break.py"]) == 2
+    assert lb.main(["loop_break.py", "deck.sp", "--peak"]) == 2
+    assert lb.main(["loop_break.py", "deck.sp", "--from-peak", "--from-peak"]) == 2
+    assert "usage" in capsys.readouterr().err
 
 
 def test_run_needs_the_signoff_environment(monkeypatch, tmp_path):

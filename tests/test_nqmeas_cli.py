@@ -58,6 +58,20 @@ def test_absolute_paths_without_signoff_dir(run):
     assert values["pm_deg"] == pytest.approx(180 - np.degrees(np.arctan(995) + np.arctan(0.0995)), abs=1)
 
 
+def test_band_pass_loop_from_the_peak(run, tmp_path):
+    frequency = np.logspace(1, 10, 181)
+    s = 1j * frequency
+    loop_gain = 100 * (s / 1e3) / ((1 + s / 1e3) * (1 + s / 1e5) * (1 + s / 1e7))
+    np.savetxt(tmp_path / "band.dat", np.column_stack([frequency, loop_gain.real, loop_gain.imag]))
+    values = figures(run(["loop", "band.dat", "--from-peak"], tmp_path))
+    assert values["peak_gain_db"] == pytest.approx(40, abs=0.1)
+    assert values["ugf_mhz"] == pytest.approx(7.86, rel=0.02)
+    # the zero at the origin leads by 90 deg, and its pole and the two others lag
+    lag = np.degrees(np.arctan(7860) + np.arctan(78.6) + np.arctan(0.786))
+    assert values["pm_deg"] == pytest.approx(180 + 90 - lag, abs=1)
+    assert run(["loop", "band.dat"], tmp_path).returncode != 0
+
+
 def test_thd_settle_and_feedthrough_from_written_files(run, tmp_path):
     time = np.linspace(0, 4e-6, 4001)
     phase = 2 * np.pi * 1e6 * time

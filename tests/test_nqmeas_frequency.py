@@ -62,6 +62,48 @@ def test_no_gain_or_no_crossing_fails():
         phase_margin(FREQUENCY[::-1], two_pole()[::-1])
 
 
+def band_pass(gain=100, low=1e3, first=1e5, second=1e7, frequency=FREQUENCY):
+    """A loop closed through a capacitor: a zero at the origin with a pole at low, then two poles."""
+    s = 1j * frequency
+    return gain * (s / low) / ((1 + s / low) * (1 + s / first) * (1 + s / second))
+
+
+def band_pass_answer(**poles):
+    """Margin and crossing above the peak, from a fine grid bisected on |T| = 1."""
+    dense = np.logspace(4, 9, 200001)
+    loop_gain = band_pass(frequency=dense, **poles)
+    above = np.flatnonzero(np.abs(loop_gain) < 1)[0]
+    return 180 + np.degrees(np.angle(loop_gain[above])), dense[above]
+
+
+@pytest.mark.parametrize("second", [1e7, 3e6])
+def test_band_pass_margin_from_the_peak(second):
+    margin, crossing, gain_db = phase_margin(FREQUENCY, band_pass(second=second), from_peak=True)
+    expected_margin, expected_crossing = band_pass_answer(second=second)
+    assert margin == pytest.approx(expected_margin, abs=1)
+    assert crossing == pytest.approx(expected_crossing, rel=0.02)
+    assert gain_db == pytest.approx(20 * np.log10(np.abs(band_pass()).max()), abs=0.01)
+    assert 30 < expected_margin < 60
+
+
+def test_band_pass_refused_from_the_lowest_frequency():
+    with pytest.raises(MeasurementError, match="lowest frequency"):
+        phase_margin(FREQUENCY, band_pass())
+
+
+def test_band_pass_peak_must_be_negative_feedback_above_one():
+    with pytest.raises(MeasurementError, match="positive feedback"):
+        phase_margin(FREQUENCY, -band_pass(), from_peak=True)
+    with pytest.raises(MeasurementError, match="at the peak"):
+        phase_margin(FREQUENCY, band_pass(gain=0.5), from_peak=True)
+    with pytest.raises(MeasurementError, match="never falls"):
+        phase_margin(FREQUENCY[:100], band_pass()[:100], from_peak=True)
+
+
+def test_from_peak_reads_a_low_pass_loop_as_before():
+    assert phase_margin(FREQUENCY, two_pole(), from_peak=True) == pytest.approx(phase_margin(FREQUENCY, two_pole()))
+
+
 @pytest.mark.parametrize("corner", [45e6, 90e6])
 def test_single_pole_bandwidth(corner):
     frequency = np.logspace(5, 10, 101)

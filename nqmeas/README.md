@@ -36,7 +36,7 @@ prints six significant digits, which resolves the output to about 1 uV.
 | `thd FILE [--freq 1e6] [--skip 1] [--periods N]` | thd_dbc | Harmonics 2 to 9 against the fundamental over whole periods after the skipped ones, resampled to a uniform grid |
 | `bilinear GRID [--points 81] [--span 0.2]` | fs_mv, nonlin_pct, sign_pp, sign_pn, sign_np, sign_nn, gain_xy | fs = vout(+0.2, +0.2); nonlin = 100 max \|vout - fit\| / \|fs\| with fit = c0 + c1 x + c2 y + c3 xy; gain_xy = c3 in V/V² |
 | `burst GRID SAMPLES [--bursts 10]` | product_err_pct, bursts | 100 max \|vout - fit(x, y)\| / \|fit(0.2, 0.2)\|, fit made on the grid |
-| `loop FILE [--middlebrook]` | pm_deg, ugf_mhz, dc_gain_db | 180 + unwrapped angle of T where \|T\| first falls through 1, in log f |
+| `loop FILE [--middlebrook] [--from-peak]` | pm_deg, ugf_mhz, dc_gain_db (peak_gain_db) | 180 + unwrapped angle of T where \|T\| first falls through 1, in log f; with `--from-peak`, the first fall after the peak of \|T\| |
 | `settle FILE --edge T [--final V] [--band 0.01] [--name wake_ns]` | wake_ns | From the edge to the entry into the band of 1% of \|final\| after the last excursion |
 | `bw FILE` | bw_mhz | -3 dB from the lowest-frequency magnitude, in log f |
 | `feedthrough SWEEP FULLSCALE [--samples N]` | ft_pct, ft_mean_pct, ft_sigma_pct, ft_max_pct, samples, offset_mv, offset_pct | Per sample 100 max \|vout(x) - vout(0)\| / \|fs - v00\|; ft_pct is the mean plus 3 sigma over samples |
@@ -44,7 +44,9 @@ prints six significant digits, which resolves the output to about 1 uV.
 
 The loop gain follows the convention closed loop = 1 / (1 + T), so a negative-feedback loop has T positive and
 real at low frequency. A T with a negative real part at the lowest frequency is reported as positive feedback and
-fails. Middlebrook's voltage and current return ratios combine as T = (Tv Ti - 1) / (Tv + Ti + 2).
+fails. Middlebrook's voltage and current return ratios combine as T = (Tv Ti - 1) / (Tv + Ti + 2). A loop closed
+through a capacitor has a band-pass T that falls towards zero at low frequency; `--from-peak` starts at the peak of
+\|T\|, where T must be positive and above 1, and unwraps the angle from there.
 
 The settle command fails when the edge lies outside the record, when the output is already in the band at the
 edge, or when the last 5% of the record leaves the band. The final value is the mean of the last 2% of the record
