@@ -58,7 +58,7 @@ clean:
 
 # Corner crossings outside sign-off; the table is recorded in doc/crossings.md, misses too.
 CROSSINGS := crossings/notch_quad_crossings.toml
-CROSSING_BENCHES := transfer headroom adder_loop cmfb_loop wake ac
+CROSSING_BENCHES := transfer headroom adder_loop adder_fast_loop cmfb_loop wake ac
 CROSSING_RUN := build/signoff/notch_quad_crossings.sim
 crossings: all
 	rm -rf $(CROSSING_RUN)

@@ -25,6 +25,10 @@ switch. Four flipped-voltage-follower adders form the gate voltages g = y + a x 
   from f to gf carries the fast part of the FVF loop, and a 96 fF MIM Cf on f is that loop's dominant pole. gf goes
   wherever Mf needs it, 0.15 to 0.45 V over the corners and the input range, with no level shift and no current
   drawn out of it.
+* **Cf returns to vss through 7.8 kOhm of rppd** (Rz, 0.5/15 um), a zero near 210 MHz. The fast loop's crossover
+  rises with the adder's current, from 23 MHz in the adder at the low-current end of X to 124 MHz at the other
+  end (ff_cold, adder_fast_loop, extracted), faster than its other poles, and the zero keeps that adder's margin;
+  the gain margin is 14.3 dB or more over that bench's records at the five corners. A series RC moves no DC level.
 * **vfr is the switching point of a replica.** A 5/4 um pMOS from vda, diode-connected, against two stacked 1/4 um
   nMOS diodes: vfr sits where the pMOS current equals the stack's. Two nMOS thresholds against one pMOS threshold
   cancel the process spread, and their temperature slopes cancel too, so vfr is 0.65 to 0.68 V at every corner of
@@ -220,8 +224,8 @@ mismatch off (mm_ok=0) outside one device group at a time; signoff computes the 
      - under 0.01
      - under 0.01
    * - All
-     - 5.58
-     - 4.28
+     - 5.39
+     - 3.91
 
 The first cut's split (design review, R17) put 4.7 mV in the sinks and 3.8 mV each in M6 and the level-shift sinks,
 9.5 mV in all. The sinks now carry 7 uA instead of 18 uA and the quad has twice the area. The regulators hold f at
@@ -239,14 +243,14 @@ Wake-up
 -------
 
 pd falls, iref reaches the stacked diodes and vbn, vbc, vbs, vbp and vbq come up in 20 to 40 ns. The X and Y
-replicas, at full size, bring vxcm and vycm to within 1% of their steps with 100 fF of lane load on each: vxcm in 31
-to 44 ns after the pd edge and vycm, which rises from 0 V through the M6 replica and its rppd, in 76 to 128 ns
+replicas, at full size, bring vxcm and vycm to within 1% of their steps with 100 fF of lane load on each: vxcm in 32
+to 45 ns after the pd edge and vycm, which rises from 0 V through the M6 replica and its rppd, in 76 to 129 ns
 (wake bench at the five corners, extracted, read from its record of the two pins). Both settle before ready rises.
 While fs is high (seven clocks from the controller) two boosts run: 4 p-units into each FVF node, whose slowest adder
 (about 1 uA at X = +200 mV) alone takes 150 ns to charge, and 6 p-units into the load sinks' gate line, about 1 pF,
 which the CMFB tails alone took 60 ns to raise while the quad current already flowed. The FVF nodes of the
 high-current adders overshoot to near vdd while vycm is still low and M6 is off; each regulator then brings its f
-back to vfr, and the product undershoots by 5 to 8% before it settles. The extracted circuit wakes in 116 to 165 ns
+back to vfr, and the product undershoots by 5 to 8% before it settles. The extracted circuit wakes in 129 to 166 ns
 (slowest at ff_hot and ss_cold) and no load node passes its settled highest value (wake bench at the five corners,
 extracted). vcmr still overshoots to 0.46 to 0.57 V, more than 20 mV over its settled level for 14 to 17 ns; with
 the sink-line boost it no longer reaches the load nodes.
@@ -280,40 +284,40 @@ corner, extracted:
      - 0.546
      - 0.878
      - 18.90
-     - 69.7
-     - 1126
+     - 70.7
+     - 1091
    * - ss_cold
      - 159.26 / 158.01
      - 0.79
      - 0.532
      - 0.877
      - 20.54
-     - 66.1
-     - 1096
+     - 67.0
+     - 1058
    * - ss_hot
      - 130.24 / 129.67
      - 0.44
      - 0.577
      - 0.868
      - 21.16
-     - 59.9
-     - 1286
+     - 60.8
+     - 1230
    * - ff_cold
      - 137.36 / 136.10
      - 0.92
      - 0.529
      - 0.884
      - 17.13
-     - 78.5
-     - 1028
+     - 79.6
+     - 1004
    * - ff_hot
      - 115.46 / 114.56
      - 0.78
      - 0.582
      - 0.876
      - 17.68
-     - 71.5
-     - 1253
+     - 72.4
+     - 1213
 
 The noise is an estimate from .noise (ngspice has no periodic noise analysis), integrated from 1 kHz to 40 MHz at
 rest; at tt the density is 108 nV/sqrt(Hz) at 1 MHz and rises to about 180 nV/sqrt(Hz) from 10 MHz up. The rise is
@@ -325,7 +329,7 @@ linearity surface and the two-tone spectra (doc/model_records.md).
 
 The model's THD is lower than the transistors'. The THD bench gives -55.8 to -71.2 dBc at 1 MHz (extracted), where
 the adders with a level-shifted FVF node gave -36.5 to -46.9 dBc: the FVF node now holds still below the
-regulation's crossover. At 5 MHz it is -29.0 to -31.3 dBc (a copy of the THD bench at 5 MHz, extracted, the five
+regulation's crossover. At 5 MHz it is -29.5 to -31.6 dBc (a copy of the THD bench at 5 MHz, extracted, the five
 corners): above that crossover f swings with X as before, and the distortion that grows with frequency (design
 review, R26) is not mended. The model holds only the static transfer and one pole, so its intermodulation figures
 are a lower bound.
@@ -483,9 +487,10 @@ Rows still open, and the attempts on each
 Each row below stays in signoff/pending with its best figure. The attempts were run on the schematic in scratch
 copies of the leaves, at the five corners unless named; none was kept.
 
-**Output offset (-8.1 to +9.2 %FS as mean -/+ 3 sigma of 30 samples at tt, extracted; 3 %FS asked).** With the
-level-shifted adders its upper side was 8.4 %FS, and 12.4 %FS with the same offset devices before the sink-line
-boost: new devices change the draws of every sample, and the estimate from 30 samples moves that much. (1) The first
+**Output offset (-12.0 to +12.0 %FS as mean -/+ 3 sigma of 30 samples at tt, extracted; 3 %FS asked).** With the
+draws of the netlist before Rz it is -8.0 to +9.2 %FS, with the level-shifted adders its upper side was 8.4 %FS, and
+12.4 %FS with the same offset devices before the sink-line boost: new devices change the draws of every sample, and
+the estimate from 30 samples moves that much (fifth step). (1) The first
 cut: 20.2 %FS.
 (2) The sinks' share cut from 72 to 35%, the quad at 10 um2, M6 at 14.5 um2, the level-shift devices out of M6's
 current: 10.3 %FS on the schematic, 12.4 %FS extracted. (3) Larger M6: the FVF loop fell under 45 deg. The split
@@ -493,8 +498,9 @@ by device group (above) leaves no group that reaches 3 %FS by area within the lo
 at wake is the step beyond sizing.
 
 **The load window with mismatch at the slow corners (design review, R19 and R20).** The lanes bench's 30 samples at
-ss_hot, inputs centred, put the highest load node at 0.353 V (4 of 30 over 0.35 V; ``make lanes``, extracted); the
-sinks' nominal margin at ss_cold is 50 mV; full scale stays at 106.8 mV or more in every sample at ff_hot. The
+ss_hot, inputs centred, put the highest load node at 0.360 V (2 of 30 over 0.35 V; ``make lanes``, extracted; 0.353
+V and 4 of 30 with the draws of the netlist before Rz); the sinks' nominal margin at ss_cold is 50 mV; full scale
+stays at 106.2 mV or more in every sample at ff_hot. The
 attempts below were made on the level-shifted adders, with the feedthrough bench (3 of 30 over 0.35 V at ss_hot,
 0.358 V at worst, schematic).
 
@@ -508,7 +514,7 @@ attempts below were made on the level-shifted adders, with the feedthrough bench
 The window is full at the five corners: the sinks' Vdsat in weak inversion grows with temperature, the swing for
 100 mV of full scale is fixed, and any step of the common mode gives at one slow corner what it takes at the other.
 
-**Output noise over the 1 mV stretch goal (1028 to 1286 uV rms, model, .noise estimate, extracted; 820 to 974 uV
+**Output noise over the 1 mV stretch goal (1004 to 1230 uV rms, model, .noise estimate, extracted; 820 to 974 uV
 before the regulated FVF nodes).** A stretch row: printed, it gates nothing. Each regulator puts the current noise of
 its tails and mirrors into gf, and between the regulation's crossover (4 to 7 MHz) and the fast loop's (about 100
 MHz) the FVF turns a current into gf into M6 current with a gain of about Cf/Cl, 1.3 here. Every lever that cuts it
@@ -525,6 +531,34 @@ the schematic (noise at the five corners) and on copies of the extracted wake de
 The tails at twice the unit length (about 1 uA) are kept, which took the noise from 1134 to 1439 uV with whole
 units down to the figure above. A regulator whose output current grows with its error (class AB), so that the wake
 needs no standing current, is the step if the stretch goal is wanted.
+
+Design failures of the fifth step
+---------------------------------
+
+**The fast loop through Cl had 43 deg at ff_cold.** The adder_loop bench cuts at the regulator's input, where the
+FVF's own loop (f, Cl, gf, Mf, g, M6, back to f) stays closed inside the probe, so its row read the regulation
+alone. Held at AC by 1 MH and 1 F on Ma's gate and cut at Mf's gate (adder_fast_loop), the fast loop had 43.3 deg at
+116 MHz at ff_cold (extracted) and 39.2 to 45.6 deg over the five corners (schematic), in the adders that carry the
+most current: their crossover rises with the current faster than the loop's other poles. Tried first (schematic,
+five corners):
+
+1. Mf degenerated by 3 or 5 kOhm: 55.2 deg at ff_cold with 5 kOhm, but gf rises with the drop and the wake at ff,
+   1.08 V, 85 C went from 155 to 189 ns (3 kOhm) and 211 ns (5 kOhm), where the extracted circuit read 195 ns.
+2. Mf at 3.5/1 or 2/1 um: 48.9 and 51.2 deg at ff_cold, with the median crossover down from 73 to 57 and 54 MHz.
+
+Fix: Rz, 7.8 kOhm of rppd in series with Cf, a zero near 210 MHz that leaves every DC level as it was: 56.6 to 66.0
+deg at the five corners, 56.8 and 57.9 deg at ff, 1.08 V, 85 and 0 C (extracted). At ff, 1.08 V, 85 C the wake at
+the four quadrant corners went from 173 to 197 ns to 175 to 176 ns (copies of the wake bench, extracted); the
+bandwidth at ss_hot fell from 57.3 to 51.9 MHz, because the response peaks less, and the noise estimate from 1286 to
+1230 uV rms.
+
+**The mismatch figures moved with the draws, not with Rz.** The kit draws each device's mismatch in netlist order,
+and with Rz drawn Magic listed four other devices of the top in a new order, so every sample's draws moved: the
+output offset read -12.0 to +12.0 %FS where it read -8.1 to +9.2, and 2 of 30 lanes at ss_hot put a load node over
+0.35 V (0.360 V at worst) where 4 did (0.353 V). With the extracted netlist's devices put back in their former order
+and the four Rz last, the feedthrough bench gives -8.0 to +9.2 %FS and the lanes bench at ss_hot 0.353 V with 4 of
+30 over (scratch copy, ``signoff sim``, extracted): Rz moves neither figure, and the open rows carry the present
+draws.
 
 Design failures of the fourth step
 ----------------------------------
@@ -547,8 +581,8 @@ at every 1.08 V corner.
 that stays closed when Mf's gate is cut is a positive loop, and the return ratio there has a right-half-plane pole.
 The first regulator, an undegenerated pair, also crossed at 21 MHz with -42 deg when cut at its input. Fix: the loop
 bench cuts at the regulator's input Ma, where only the fast loop through Cl stays closed, and 0.5 MOhm of rhigh
-between the pair's split tails sets the regulation's crossover to 4 to 7 MHz: 54 to 71 deg (extracted). The fast loop
-alone, with Ma's gate held by a 1 MH and 1 F split in a scratch copy, has 40 to 49 deg near 100 MHz (schematic).
+between the pair's split tails sets the regulation's crossover to 4 to 7 MHz: 54 to 71 deg (extracted). The fast loop,
+which that cut leaves closed, was measured alone only in a scratch copy (fifth step).
 
 **The regulators' offset moved f by 38 mV sigma.** Mirror devices of 1/0.5 um (p) and 2/1 um (n) mismatched by a few
 percent of 1.3 uA, and over 1.6 uS that is tens of mV at f. Fix: p mirrors at L 2 um, the n mirror at 2/2 um and the

@@ -347,10 +347,11 @@ Status after the sink-line boost, the model and the controller's checks
 * The THD bench reads about 11 dB above the static transfer's third harmonic at 1 MHz (-47.2 against -58.6 dBc at
   100 kHz, schematic, tt). The THD row holds with 8.5 dB to spare at its worst corner; the source is not traced.
 
-Fifth review: lanes with mismatch
----------------------------------
+Fifth review: lanes with mismatch, and the fast loop
+----------------------------------------------------
 
-The drawn circuit was run with 30 mismatch samples at the fast corners, inputs centred (lanes bench, extracted).
+The drawn circuit was run with 30 mismatch samples at the fast corners, inputs centred (lanes bench, extracted), and
+the FVF's fast loop was measured alone (adder_fast_loop, extracted).
 
 .. list-table::
    :header-rows: 1
@@ -366,3 +367,8 @@ The drawn circuit was run with 30 mismatch samples at the fast corners, inputs c
      - High
      - FVF nodes regulated to a replica level through Mf's gate.
      - lanes, 30 samples: 2.07 and 2.19 %FS (met).
+   * - R35
+     - The fast loop through Cl, alone, had 43.3 deg at ff_cold; the regulation's cut hid it.
+     - Low
+     - 7.8 kOhm rppd under each Cf: a zero near 210 MHz.
+     - adder_fast_loop: 56.6 deg at worst (met).

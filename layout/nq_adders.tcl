@@ -13,7 +13,7 @@
 #   C1  Moa Mca     |  Mob Mcb        pMOS in the vdd well, each pair one two-finger cell on a shared source
 #   C2  Mj Mk                         pMOS in the vdd well
 #   D   D  Mv  D                      pMOS in the vda well
-#   E   Rd: ten 20 um rhigh segments in series, Cl and Cf over it, vss tap ring
+#   E   Rd: ten 20 um rhigh segments in series, Cl and Cf over it, Rz (rppd) east of it, vss tap ring
 #
 # The west block holds Msw in the vdd well, the pd and fs inverters and Mbs; the east block holds the reference,
 # Mrn over Mrd in band B and Mrp in the vdd well of band C. Every matched device (Mv, M6, Ma/Mb, Mta/Mtb,
@@ -67,6 +67,7 @@ set dev(d)  {sg13_lv_nmos 4    0.13 1}   ;# Mbs
 set dev(q)  {sg13_lv_pmos 5    4    1}   ;# Mrp, reference
 set dev(r)  {sg13_lv_nmos 1    4    1}   ;# Mrn, Mrd, reference
 set r_w 0.5 ; set r_l 20 ; set r_n 10    ;# Rd: r_n segments of r_w x r_l in series (200 um)
+set z_w 0.5 ; set z_l 15                 ;# Rz, under Cf
 set cl_w 7 ; set cf_w 8                  ;# Cl, Cf
 
 # Placement
@@ -240,6 +241,9 @@ mkdev nq_adders_r  r botc 0
 load nq_adders_rd
 box values 0 0 0 0
 sg13g2::rhigh_draw [dict merge [sg13g2::rhigh_defaults] [list w $r_w l $r_l nx $r_n guard 0 bar 0 doports 0]]
+load nq_adders_rz
+box values 0 0 0 0
+sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w $z_w l $z_l guard 0 bar 0 doports 0]]
 foreach {cell w} [list nq_adders_cl $cl_w nq_adders_cf $cf_w] {
     load $cell
     box values 0 0 0 0
@@ -255,6 +259,9 @@ set yE1 [expr {$yb0 + 3 * 0.6 + 0.65}]  ;# band E ring
 set yR  [expr {$yE1 + 0.15 + $r_ring + $r_py}]
 set yE2 [expr {$yR + $r_py + $r_ring + 0.15}]
 set yhead [expr {$yR + $r_hy}]
+set yRz [expr {$yE1 + 0.15 + $r_ring + $z_l / 2.0 + 0.43}]   ;# Rz's south head as far from the ring as Rd's
+set yzs [expr {$yRz - $z_l / 2.0 - 0.24}]                     ;# its head contacts, cz (south) and vss (north)
+set yzn [expr {$yRz + $z_l / 2.0 + 0.24}]
 set yCl [expr {$yE2 - 1.0 - $cl_w / 2.0}]
 set yCf [expr {$yCl - $cl_w / 2.0 - 0.6 - $c_gap - 0.6 - $cf_w / 2.0}]
 set yv5 [expr {$yCl + $cl_w / 2.0 - 0.2 + 1.117 + 0.31 + 0.1}]   ;# TopVia1 of f, MIM.c + MIM.d + M5.b from Vmim
@@ -306,11 +313,12 @@ set xDv 5.0                                            ;# D: D Mv D
 set pD  [expr {2 * [dh nq_adders_v] + $gap}]
 set xR  5.0                                            ;# E: Rd's centre
 set xCap 4.0                                           ;#    Cl, Cf
+set xRz 11.0                                           ;#    Rz, midway between Rd and the next column's Rd
 # column lines (Metal4); ta, da, gf, eb, tb, db lie over device strips
 set L(gf) [sx nq_adders_e $xE 0] ; set L(eb) [expr {$L(gf) + $hc}]
 set L(tb) [expr {$L(ta) + $hc}]
 set L(da) [sx nq_adders_a $xT 1] ; set L(db) [expr {$L(da) + $hc}]
-set L(g) $xF ; set L(f) 3.2 ; set L(x) 9.3 ; set L(y) 10.7 ; set L(vss) 6.0
+set L(g) $xF ; set L(f) 3.2 ; set L(x) 9.3 ; set L(y) 10.7 ; set L(cz) 6.0
 
 load nq_adders_c
 foreach {c x y} [list \
@@ -322,7 +330,7 @@ foreach {c x y} [list \
     nq_adders_p $xP [at nq_adders_p $yc1]  nq_adders_p [expr {$xP + $hc}] [at nq_adders_p $yc1] \
     nq_adders_j $xJ [at nq_adders_j $yfb]  nq_adders_k $xK [at nq_adders_k $ysc] \
     nq_adders_v [expr {$xDv - $pD}] $yD  nq_adders_v $xDv $yD  nq_adders_v [expr {$xDv + $pD}] $yD \
-    nq_adders_rd $xR $yR  nq_adders_cf $xCap $yCf  nq_adders_cl $xCap $yCl] {
+    nq_adders_rd $xR $yR  nq_adders_rz $xRz $yRz  nq_adders_cf $xCap $yCf  nq_adders_cl $xCap $yCl] {
     nq::place $c $x $y
 }
 
@@ -448,12 +456,15 @@ nq::rect m6 [expr {$L(f) - 0.82}] $yCl [expr {$L(f) + 0.82}] [expr {$yv5 + 0.31 
 nq::crect via5 $L(f) $yv5 0.62 0.62
 nq::rect m5 [expr {$L(f) - 0.31}] [expr {$yv5 - 0.31}] [expr {$L(f) + 0.31}] [expr {$yv5 + 0.76}]
 via 4 $L(f) [expr {$yv5 + 0.56}]
-# Cf's bottom plate (vss) reaches south to a line down to the ring
-set yfv [expr {$yCf - $cf_w / 2.0 - 1.0}]
-nq::rect m5 [expr {$L(vss) - 0.3}] [expr {$yfv - 0.25}] [expr {$L(vss) + 0.3}] [expr {$yCf - $cf_w / 2.0}]
-via 4 $L(vss) $yfv
-v m4 $L(vss) $yE1 $yfv
-nq::stack $L(vss) $yE1 1 4
+# Cf's bottom plate (cz) reaches south on Metal5 to a stack at Rz's south head level, and Metal3 runs east to the
+# head, over Rd's south heads and under the x and y lines; Rz's north head goes up to the ring on Metal1
+nq::rect m5 [expr {$L(cz) - 0.3}] [expr {$yzs - 0.3}] [expr {$L(cz) + 0.3}] [expr {$yCf - $cf_w / 2.0}]
+nq::stack $L(cz) $yzs 3 5 0.2 0.2
+h m3 $L(cz) $xRz $yzs
+via 2 $xRz $yzs
+# the generator's Metal2 head pads are under the Metal2 minimum area
+foreach y [list $yzs $yzn] { nq::crect m2 $xRz $y 0.36 0.45 }
+nq::rect m1 [expr {$xRz - 0.15}] $yzn [expr {$xRz + 0.15}] $yE2
 
 # column lines
 v m4 $L(g) $yfs [expr {$y_n - $pad / 2}]
@@ -652,7 +663,7 @@ for {set i 0} {$i < 4} {incr i} {
         label rhigh c xpolyres
     }
 }
-foreach c [concat nq_adders_h nq_adders_c [array names G] nq_adders_rd nq_adders_cl nq_adders_cf] {
+foreach c [concat nq_adders_h nq_adders_c [array names G] nq_adders_rd nq_adders_rz nq_adders_cl nq_adders_cf] {
     cellname delete $c
 }
 

@@ -32,7 +32,8 @@ XMdb1 eb1 eb1 vss vss sg13_lv_nmos w=2u l=2u ng=1 ; n mirror diode: L 2 um for m
 XMeb1 gf1 eb1 vss vss sg13_lv_nmos w=2u l=2u ng=1 ; n mirror, pulls gf down (tt 1.01)
 XMz1 gf1 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; holds gf low asleep, where the transconductor leaves it floating (tt off)
 XCl1 f1 gf1 cap_cmim w=7e-6 l=7e-6 m=1 ; bypass: f drives Mf's gate directly at high frequency
-XCf1 f1 vss cap_cmim w=8e-6 l=8e-6 m=1 ; FVF compensation: makes f the dominant pole of the fast loop
+XCf1 f1 cz1 cap_cmim w=8e-6 l=8e-6 m=1 ; FVF compensation: makes f the dominant pole of the fast loop
+XRz1 cz1 vss vss rppd w=0.5e-6 l=15e-6 b=0 m=1 ; about 7.8 kOhm under Cf: a zero near 210 MHz, above the fast loop's crossing, lifts its margin by 11 to 18 deg
 XMk1 fb1 vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=4 ; wake boost, 4 p-units: the low-current FVF node alone takes 150 ns to charge (tt off)
 XMj1 f1 fsb fb1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; wake boost switch, on while fs is high (tt off)
 XMv2 f2 xp vda vda sg13_lv_pmos w=4u l=1.5u ng=1 ; as Mv1 (tt 3.68)
@@ -51,7 +52,8 @@ XMdb2 eb2 eb2 vss vss sg13_lv_nmos w=2u l=2u ng=1 ; as Mdb1 (tt 1.00)
 XMeb2 gf2 eb2 vss vss sg13_lv_nmos w=2u l=2u ng=1 ; as Meb1 (tt 1.01)
 XMz2 gf2 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as Mz1 (tt off)
 XCl2 f2 gf2 cap_cmim w=7e-6 l=7e-6 m=1 ; as Cl1
-XCf2 f2 vss cap_cmim w=8e-6 l=8e-6 m=1 ; as Cf1
+XCf2 f2 cz2 cap_cmim w=8e-6 l=8e-6 m=1 ; as Cf1
+XRz2 cz2 vss vss rppd w=0.5e-6 l=15e-6 b=0 m=1 ; as Rz1
 XMk2 fb2 vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=4 ; as Mk1 (tt off)
 XMj2 f2 fsb fb2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; as Mj1 (tt off)
 XMv3 f3 xn vda vda sg13_lv_pmos w=4u l=1.5u ng=1 ; as Mv1 (tt 3.68)
@@ -70,7 +72,8 @@ XMdb3 eb3 eb3 vss vss sg13_lv_nmos w=2u l=2u ng=1 ; as Mdb1 (tt 1.00)
 XMeb3 gf3 eb3 vss vss sg13_lv_nmos w=2u l=2u ng=1 ; as Meb1 (tt 1.01)
 XMz3 gf3 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as Mz1 (tt off)
 XCl3 f3 gf3 cap_cmim w=7e-6 l=7e-6 m=1 ; as Cl1
-XCf3 f3 vss cap_cmim w=8e-6 l=8e-6 m=1 ; as Cf1
+XCf3 f3 cz3 cap_cmim w=8e-6 l=8e-6 m=1 ; as Cf1
+XRz3 cz3 vss vss rppd w=0.5e-6 l=15e-6 b=0 m=1 ; as Rz1
 XMk3 fb3 vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=4 ; as Mk1 (tt off)
 XMj3 f3 fsb fb3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; as Mj1 (tt off)
 XMv4 f4 xn vda vda sg13_lv_pmos w=4u l=1.5u ng=1 ; as Mv1 (tt 3.68)
@@ -89,7 +92,8 @@ XMdb4 eb4 eb4 vss vss sg13_lv_nmos w=2u l=2u ng=1 ; as Mdb1 (tt 1.00)
 XMeb4 gf4 eb4 vss vss sg13_lv_nmos w=2u l=2u ng=1 ; as Meb1 (tt 1.01)
 XMz4 gf4 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as Mz1 (tt off)
 XCl4 f4 gf4 cap_cmim w=7e-6 l=7e-6 m=1 ; as Cl1
-XCf4 f4 vss cap_cmim w=8e-6 l=8e-6 m=1 ; as Cf1
+XCf4 f4 cz4 cap_cmim w=8e-6 l=8e-6 m=1 ; as Cf1
+XRz4 cz4 vss vss rppd w=0.5e-6 l=15e-6 b=0 m=1 ; as Rz1
 XMk4 fb4 vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=4 ; as Mk1 (tt off)
 XMj4 f4 fsb fb4 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; as Mj1 (tt off)
 .ends

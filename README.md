@@ -34,19 +34,20 @@ doc/datasheet.md.
 |---|---|---|---|---|---|
 | Full-scale output | at least 100 mV | 114.6 mV | ff_hot | transfer, extracted | met |
 | Nonlinearity | at most 3 %FS (stretch 2) | 1.31 %FS | ss_cold | transfer, extracted | met; stretch met, on the 9 x 9 grid with Y 8 to 22 mV above vycm and on the 11 x 11 grid with Y centred |
-| Nonlinearity of every lane, 30 mismatch samples, inputs centred | at most 3 %FS | 2.07, 2.19 %FS | ff_hot, and ff at 1.08 V, 85 C | lanes, extracted | met |
+| Nonlinearity of every lane, 30 mismatch samples, inputs centred | at most 3 %FS | 2.20, 2.32 %FS | ff_hot, and ff at 1.08 V, 85 C | lanes, extracted | met |
 | Highest load node | at most 0.35 V | 0.338 V | ss_hot | transfer, extracted | met |
 | THD, X 1 MHz 400 mVpp, Y 150 mV | at most -28 dBc | -55.8 dBc | ff_hot | thd, extracted | met |
-| Bandwidth into 200 fF, at X = 0, Y = +200 mV | at least 40 MHz | 57.3 MHz | ss_hot | ac, extracted | met |
-| Wake-up to 1% | at most 200 ns | 164.8 ns | ff_hot | wake, extracted | met |
+| Bandwidth into 200 fF, at X = 0, Y = +200 mV | at least 40 MHz | 51.9 MHz | ss_hot | ac, extracted | met |
+| Wake-up to 1% | at most 200 ns | 166.5 ns | ff_hot | wake, extracted | met |
 | Power-down current, controller included | at most 0.5 uA at ff_hot | 0.398 uA | ff_hot | supply, extracted, controller as kit cells | met |
 | Active power, controller included | at most 200 uW at tt | 180.3 uW | tt | supply, extracted | met |
-| X feedthrough, mean + 3 sigma of 30 samples | at most 4 %FS | 2.39 %FS | tt | feedthrough, extracted | met |
-| Ten-burst product against the bilinear fit | at most 3 %FS | 0.98 %FS | ff_hot | burst, extracted, nq_sleep in d_cosim | met (0.77 %FS at tt) |
-| FVF loop phase margin | at least 45 deg | 54.4 deg | ff_hot | adder_loop, extracted | met |
+| X feedthrough, mean + 3 sigma of 30 samples | at most 4 %FS | 2.07 %FS | tt | feedthrough, extracted | met |
+| Ten-burst product against the bilinear fit | at most 3 %FS | 0.94 %FS | ff_hot | burst, extracted, nq_sleep in d_cosim | met (0.77 %FS at tt) |
+| FVF loop phase margin: the regulation, cut at the regulator's input Ma | at least 45 deg | 54.7 deg | ff_hot | adder_loop, extracted | met |
+| FVF loop phase margin: the fast loop through Cl alone, the regulator held at AC | at least 45 deg | 56.6 deg | ff_hot | adder_fast_loop, extracted | met |
 | CMFB loop phase margin | at least 45 deg | 83.5 deg | ff_cold | cmfb_loop, extracted | met |
 | Model full scale against the transistors | at most 3 % | 0.92 % | ff_cold | model, block runs in the extracted circuit | met |
-| Output noise to 40 MHz | at most 1 mV rms (stretch) | 1286 uV rms | ss_hot | model, .noise estimate | missed (stretch) |
+| Output noise to 40 MHz | at most 1 mV rms (stretch) | 1230 uV rms | ss_hot | model, .noise estimate | missed (stretch) |
 | Logic bench failures, reset test unknowns | 0 | 0, 0 | | logic_bench, logic_reset, Icarus | met |
 | Setup and hold slack, slow and fast, 5% derate | at least 0 ns | 4.26, 0.140 ns | | logic_flow, stock OpenROAD flow | met |
 | Detailed-route violations | 0 | 0 | | logic_flow | met |
@@ -56,15 +57,15 @@ The nonlinearity is the largest deviation from the least-squares bilinear fit ov
 vycm within 0.2 mV and fits an 11 x 11 grid at 40 mV steps: there the figure without mismatch is 1.12 to 1.51 %FS,
 worst at ff_hot (lanes bench at the five corners, extracted), and doc/lanes.md gives every corner with mismatch. The
 ten-burst figures are against the bilinear fit of the burst bench's own grid, with the same Y driver as the transfer
-bench. The bandwidth is measured at X = 0; it falls toward the ends of the X range, to 32 to 39 MHz with X held at
+bench. The bandwidth is measured at X = 0; it falls toward the ends of the X range, to 31.0 to 37.2 MHz with X held at
 ±200 mV (a copy of the ac bench, extracted).
 
 All come from `signoff run signoff/notch_quad.toml`. The project's own rows are in the same run (the lowest load
-node, the load node and the output offset with mismatch, and the lanes at the fast corners) and in
+node, the load node and the output offset with mismatch, the lanes at the fast corners and the FVF's fast loop) and in
 `signoff/notch_quad_schematic.toml` (Vds - Vdsat of every stack and the balance of the FVF nodes' regulators, on
 the schematic, because the extracted netlist does not keep the schematic's device names; extraction is of
 capacitance only, so the DC operating point is the same). Open, in signoff/pending with their figures and the
-attempts recorded in doc/design_notes.rst: the output offset (-8.1 to +9.2 %FS as mean -/+ 3 sigma at tt, against
+attempts recorded in doc/design_notes.rst: the output offset (-12.0 to +12.0 %FS as mean -/+ 3 sigma at tt, against
 the project's 3), the load window with mismatch at the slow corners, and the output noise's stretch goal. Corner
 crossings outside sign-off are recorded in doc/crossings.md (`make crossings`) and every lane with mismatch at the
 five corners in doc/lanes.md (`make lanes`).

@@ -66,38 +66,42 @@ are over the five corners, typical is tt.
 | Highest load node | V | at most 0.35 | 0.302 | 0.316 | 0.338 | ss_hot |
 | Lowest load node | V | at least 0.10 (project) | 0.157 | 0.176 | 0.207 | ss_cold |
 | THD, X 1 MHz 400 mVpp, Y 150 mV | dBc | at most -28 | -71.2 | -71.2 | -55.8 | ff_hot |
-| -3 dB bandwidth into 200 fF, X = 0, Y = +200 mV | MHz | at least 40 | 57.3 | 71.5 | 82.5 | ss_hot |
-| Wake-up to 1% | ns | at most 200 | 115.8 | 115.8 | 164.8 | ff_hot |
-| Ten-burst product against the bilinear fit | %FS | at most 3 | 0.70 | 0.77 | 0.98 | ff_hot |
-| FVF loop phase margin | deg | at least 45 | 54.4 | 65.8 | 71.1 | ff_hot |
+| -3 dB bandwidth into 200 fF, X = 0, Y = +200 mV | MHz | at least 40 | 51.9 | 65.1 | 76.4 | ss_hot |
+| Wake-up to 1% | ns | at most 200 | 128.5 | 133.6 | 166.5 | ff_hot |
+| Ten-burst product against the bilinear fit | %FS | at most 3 | 0.70 | 0.77 | 0.94 | ff_hot |
+| FVF loop phase margin: the regulation, cut at the regulator's input Ma | deg | at least 45 | 54.7 | 66.0 | 71.2 | ff_hot |
+| FVF loop phase margin: the fast loop through Cl alone, the regulator held at AC | deg | at least 45 (project) | 56.6 | 61.7 | 66.0 | ff_hot |
 | CMFB loop phase margin | deg | at least 45 | 83.5 | 85.6 | 91.1 | ff_cold |
 | Model full scale against the transistors | % | at most 3 | 0.44 | 0.53 | 0.92 | ff_cold |
-| Output noise to 40 MHz, model, .noise estimate | uV rms | at most 1000 (stretch) | 1028 | 1126 | 1286 | ss_hot |
+| Output noise to 40 MHz, model, .noise estimate | uV rms | at most 1000 (stretch) | 1004 | 1091 | 1230 | ss_hot |
 
 | Corner | Full scale (mV) | Nonlinearity (%FS) | THD (dBc) | Bandwidth (MHz) | Wake (ns) | Burst (%FS) |
 |---|---|---|---|---|---|---|
-| tt | 137.8 | 1.07 | -71.2 | 71.5 | 115.8 | 0.77 |
-| ss_cold | 158.0 | 1.31 | -61.2 | 70.0 | 164.4 | 0.88 |
-| ss_hot | 129.7 | 1.18 | -58.9 | 57.3 | 128.9 | 0.83 |
-| ff_cold | 136.1 | 0.99 | -60.3 | 82.5 | 153.2 | 0.70 |
-| ff_hot | 114.6 | 1.23 | -55.8 | 66.5 | 164.8 | 0.98 |
+| tt | 137.8 | 1.07 | -71.2 | 65.1 | 133.6 | 0.77 |
+| ss_cold | 158.0 | 1.31 | -61.2 | 61.6 | 163.6 | 0.89 |
+| ss_hot | 129.7 | 1.18 | -58.8 | 51.9 | 128.5 | 0.85 |
+| ff_cold | 136.1 | 0.99 | -60.3 | 76.4 | 155.7 | 0.70 |
+| ff_hot | 114.6 | 1.23 | -55.8 | 62.9 | 166.5 | 0.94 |
 
 The nonlinearity rows are the largest deviation from the least-squares bilinear fit of the grid: the transfer bench
 fits 9 x 9 points at 50 mV steps, with a Y driver that sits 8 mV (tt) to 22 mV (ff_hot) above vycm; the lanes bench
 fits 11 x 11 points at 40 mV steps with X and Y centred on vxcm and vycm within 0.2 mV (`signoff sim` of the lanes
 bench at the five corners without mismatch). The
 burst figures are against the bilinear fit of the burst bench's own grid, with the same Y driver as the transfer
-bench. The bandwidth is measured at X = 0 and Y = +200 mV; it falls toward the ends of the X range, to 32 to 39 MHz
-with X held at ±200 mV (a copy of the ac bench, extracted). Above 1 MHz the distortion grows: at 5 MHz the THD is
--29.0 to -31.3 dBc (a copy of the THD bench, extracted).
+bench. The bandwidth is measured at X = 0 and Y = +200 mV; it falls toward the ends of the X range, to 31.0 to 37.2
+MHz with X held at ±200 mV (a copy of the ac bench, extracted). Above 1 MHz the distortion grows: at 5 MHz the THD is
+-29.5 to -31.6 dBc (a copy of the THD bench, extracted).
 
-With 30 fixed-seed mismatch samples and the inputs centred, the worst lane's nonlinearity is 2.07 %FS at ff_hot and
-2.19 %FS at ff, 1.08 V, 85 C (lanes bench, in the sign-off run). doc/lanes.md gives the five corners (`make
-lanes`): every lane within 2.09 %FS and 106.8 mV of full scale or more, but 4 of 30 samples at ss_hot put a load
-node just over 0.35 V (0.353 V at worst), which stays open. At tt only,
-with 30 samples of the feedthrough bench: X feedthrough at Y = 0 is 2.39 %FS as mean plus 3 sigma (limit 4 %FS);
-the highest load node over all samples is 0.331 V; the output offset at X = Y = 0 is -8.1 to +9.2 %FS as mean -/+
-3 sigma, against the project's own 3 %FS, which it does not meet (design notes, Rows still open). On wake no load
+With 30 fixed-seed mismatch samples and the inputs centred, the worst lane's nonlinearity is 2.20 %FS at ff_hot and
+2.32 %FS at ff, 1.08 V, 85 C (lanes bench, in the sign-off run). doc/lanes.md gives the five corners (`make
+lanes`): every lane within 2.27 %FS and 106.2 mV of full scale or more, but 2 of 30 samples at ss_hot put a load
+node over 0.35 V (0.360 V at worst), which stays open. At tt only,
+with 30 samples of the feedthrough bench: X feedthrough at Y = 0 is 2.07 %FS as mean plus 3 sigma (limit 4 %FS);
+the highest load node over all samples is 0.338 V; the output offset at X = Y = 0 is -12.0 to +12.0 %FS as mean -/+
+3 sigma, against the project's own 3 %FS, which it does not meet (design notes, Rows still open). Every mismatch
+figure is an estimate from 30 draws, and a layout change that reorders the extracted devices deals new draws to all:
+with the draws of the netlist before Rz the same benches give -8.0 to +9.2 %FS of offset and 4 of 30 load nodes
+over 0.35 V, at 0.353 V (design notes, fifth step). On wake no load
 node passes its settled highest value (0.338 V at most, ss_hot).
 
 The stack margins (Vds - Vdsat of every device over the input grid) are rows of
@@ -122,7 +126,7 @@ for ready.
 A Python model (model/) composes block runs made inside the extracted circuit at each corner: the adders' gates
 against X and Y, the quad's drain-current law with its drains held, and the load and followers under a test current
 with their pole into 200 fF. Its full scale agrees with the transistors' within 0.44 to 0.92 % over the five corners
-(limit 3 %). Output noise at X = Y = 0 from .noise, integrated from 1 kHz to 40 MHz, is 1028 to 1286 uV rms (worst at
+(limit 3 %). Output noise at X = Y = 0 from .noise, integrated from 1 kHz to 40 MHz, is 1004 to 1230 uV rms (worst at
 ss_hot), an estimate that misses the 1 mV stretch goal: the regulators of the FVF nodes add their current noise
 above a few MHz (design notes, Rows still open). The long records are the model's (doc/model_records.md, `make
 model-records`): the deviation from the bilinear fit on a 41 x 41 grid, at most 1.08 %FS at tt, and the two-tone
@@ -136,14 +140,14 @@ frequency above 1 MHz, so the model's intermodulation is a lower bound.
 A driver that sets the X common mode 15 mV off vxcm moves full scale by 1.6 to 1.8% (tt and ss_cold); a 10 mV
 supply droop, which vxcm follows, moves it by under 0.1% (`make xcm-tolerance`, extracted). Asleep, vxcm rises toward
 vdd - |Vtp| and vycm falls to 0 V. With 100 fF on each pin, from pd's fall to within 1% of its step, vxcm settles in
-31 to 44 ns and vycm, fed through the M6 replica, settles last, in 76 to 128 ns (wake bench at the five corners,
+32 to 45 ns and vycm, fed through the M6 replica, settles last, in 76 to 129 ns (wake bench at the five corners,
 extracted, read from its record of the two pins); both settle before ready rises.
 
 ## Timing
 
 | Event | Time |
 |---|---|
-| pd falls to the product within 1% | 116 to 165 ns over the corners, extracted, with fs high for seven clocks |
+| pd falls to the product within 1% | 129 to 166 ns over the corners, extracted, with fs high for seven clocks |
 | burst rises to ready (nq_sleep) | 24 clocks, 240 ns at 100 MHz |
 | burst rises to fs falling (nq_sleep) | 7 clocks, 70 ns |
 | burst falls to pd and ready | at once (asynchronous) |
@@ -181,7 +185,8 @@ Low Power CMOS Analog Multiplier (section III) reports its design at 0.9 V in a 
 device Mf's gate sits on M6's drain; with so low an nMOS threshold that node leaves M6 in triode (Vds - Vdsat of
 -54 mV at tt in the first prototype). Mf's gate is therefore driven by a slow regulator that holds the FVF node at
 the switching point of a pMOS against two nMOS diodes, whose process and temperature spreads cancel, so the node no
-longer depends on Mf's threshold.
+longer depends on Mf's threshold. At signal frequencies a capacitor still couples the node to Mf's gate, and 7.8 kOhm
+under the node's capacitor to ground keeps that fast loop's margin where its crossover rises with the adder's current.
 
 **Departure from square law.** The cancellation of section II.A assumes Id = K(Vsg - |Vtp|)². At a 1.4 um quad
 length and 0.22 V of overdrive the model's fit of the extracted quad gives Id = K Vov² (1 + c1 Vov + c2 Vov²) with
@@ -197,7 +202,7 @@ the supply.
 
 **Loads.** The paper's 10 kOhm resistors drive nothing. Here 21 kOhm of rppd a side (17 to 21 kOhm effective, model)
 with weak-inversion sinks under common-mode feedback keep the load nodes between the sinks' Vdsat plus 50 mV and
-0.35 V (highest 0.338 V, extracted), and pMOS followers drive the 200 fF next stage at 57 MHz or more.
+0.35 V (highest 0.338 V, extracted), and pMOS followers drive the 200 fF next stage at 52 MHz or more.
 The supply, the references and the 200 fF stage raise the power from 31.8 uW to 180.3 uW at typical, the controller included.
 
 | Published design | notch-quad | Reason |

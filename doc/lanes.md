@@ -5,6 +5,6 @@ crossings/notch_quad_lanes.toml, 30 fixed-seed mismatch samples a corner, inputs
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Nonlinearity of every mismatch sample, inputs centred (transistors) | at most 3 | 2.0865 | %FS | ss_cold sample 4 | 1.0877 | 2.0865 | met |
-| Full scale of every mismatch sample, inputs centred (transistors) | at least 100 | 106.8 | mV | ff_hot sample 25 | 106.8 | 168.14 | met |
-| Highest load node over the grid, every mismatch sample, inputs centred (transistors) | at most 0.35 | 0.35263 | V | ss_hot sample 12 | 0.28575 | 0.35263 | missed |
+| Nonlinearity of every mismatch sample, inputs centred (transistors) | at most 3 | 2.2662 | %FS | ss_cold sample 3 | 0.98978 | 2.2662 | met |
+| Full scale of every mismatch sample, inputs centred (transistors) | at least 100 | 106.23 | mV | ff_hot sample 15 | 106.23 | 170.84 | met |
+| Highest load node over the grid, every mismatch sample, inputs centred (transistors) | at most 0.35 | 0.36025 | V | ss_hot sample 30 | 0.2936 | 0.36025 | missed |
