@@ -100,7 +100,7 @@ DC grid (tools/burst_table.py):
 | 9 | +100 | +50 | +17.77 | +17.35 | +0.30 |
 | 10 | +0 | -150 | +0.00 | -0.02 | +0.01 |
 
-`.ci/run` installs the Python and system packages first and then runs `make ci` (about 21 minutes on 8 cores in a fresh clone).
+`.ci/run` installs the Python and system packages first and then runs `make ci` (about 24 minutes on 8 cores in a fresh clone).
 `signoff` is the project's sign-off command and a tool the project needs.
 
 Other targets: `make plots` (the datasheet's plots from bench runs), `make model-records` (the model's linearity
