@@ -547,10 +547,20 @@ five corners):
 2. Mf at 3.5/1 or 2/1 um: 48.9 and 51.2 deg at ff_cold, with the median crossover down from 73 to 57 and 54 MHz.
 
 Fix: Rz, 7.8 kOhm of rppd in series with Cf, a zero near 210 MHz that leaves every DC level as it was: 56.6 to 66.0
-deg at the five corners, 56.8 and 57.9 deg at ff, 1.08 V, 85 and 0 C (extracted). At ff, 1.08 V, 85 C the wake at
+deg at the five corners, 56.8 and 57.9 deg at ff, 1.08 V, 85 and 0 C, and 56.0 deg at worst over 30 mismatch samples
+at ff_cold and at ff_hot (a scratch row with samples, ``signoff sim``, extracted). At ff, 1.08 V, 85 C the wake at
 the four quadrant corners went from 173 to 197 ns to 175 to 176 ns (copies of the wake bench, extracted); the
 bandwidth at ss_hot fell from 57.3 to 51.9 MHz, because the response peaks less, and the noise estimate from 1286 to
 1230 uV rms.
+
+**The fast loop's bench first stopped on its own record.** Closed through Cl, the loop's gain falls towards zero
+at low frequency (+90 deg at 10 kHz), and the margin reader refused a gain that is not positive and above 1 at the
+lowest frequency. Fix: ``nqmeas loop --from-peak`` reads the first fall after the gain's peak, where it must be
+positive.
+
+**Rz's first draw broke M2.d and sat 0.5 um low.** The generator's Metal2 head pads are 0.133 um2 (0.144 um2 asked),
+and the script halved Rz's length as an integer, which put its pSD onto the ring's. Fix: 0.36 x 0.45 um pads over
+both heads, and the length halved as a real.
 
 **The mismatch figures moved with the draws, not with Rz.** The kit draws each device's mismatch in netlist order,
 and with Rz drawn Magic listed four other devices of the top in a new order, so every sample's draws moved: the
