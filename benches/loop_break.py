@@ -20,11 +20,10 @@ form, moves its pins onto NODE and adds
     chold_NODE NODE 0 1              1 F: and is held still at every frequency of the run
 
 so that a loop which passes those pins is opened at AC while its operating point stays. Every %cut% in the deck
-becomes the instance path from
-the top subcircuit to the cut one (xadd. in the schematic, nothing in the flat extracted top). The deck, run after
-$SIGNOFF_HEADER in $SIGNOFF_DIR, writes for each loop TAG a voltage-injection record TAG_v.dat (forward and return
-voltages) and a current-injection record TAG_i.dat (current through vbrk, 1 A injected), and a line
-`TAG X_MV Y_MV LOOP` in loops.lst. The script forms Tv = -v_return / v_forward and Ti = i_return / i_forward, finds
+becomes the instance path from the top subcircuit to the cut one (xadd. in the schematic, nothing in the flat
+extracted top). The deck, run after $SIGNOFF_HEADER in $SIGNOFF_DIR, writes for each loop TAG a voltage-injection
+record TAG_v.dat (forward and return voltages) and a current-injection record TAG_i.dat (current through vbrk, 1 A
+injected), and a line `TAG X_MV Y_MV LOOP` in loops.lst. The script forms Tv = -v_return / v_forward and Ti = i_return / i_forward, finds
 the phase margin of each loop, writes the worst as OUT.dat (frequency, Tv, Ti) for `nqmeas loop --middlebrook` and
 prints that command's figures. With --from-peak every loop is read as a band-pass one, at the first fall of |T| after
 its peak (`nqmeas loop --from-peak`).
