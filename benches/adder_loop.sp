@@ -1,63 +1,13 @@
 * notch-quad adder_loop: FVF loop gain by double injection at each regulator's input Ma, 3 x 3 input points
 * Run by benches/loop_break.py, which cuts each Ma gate from f (return side) onto gb (forward side) and adds
 * vbrk_gbN gbN fN and ibrk_gbN 0 gbN, inside nq_adders on the schematic or inside the flat extracted top.
-* Every loop of the adder passes Ma's gate but the fast one through Cl, which stays closed and is stable on its own.
+* Every loop of the adder passes Ma's gate but the fast one through Cl, which stays closed here; adder_fast_loop.sp
+* measures it alone.
 * A cut at Mf's gate would leave the regulator and Cl closed as a positive loop, and its return ratio would carry a
 * right-half-plane pole that makes the margin read there meaningless.
 *@break nq_adders gb1 XMa1:2 || notch_quad gb1 gates@xadd_f1
 *@break nq_adders gb2 XMa2:2 || notch_quad gb2 gates@xadd_f2
 *@break nq_adders gb3 XMa3:2 || notch_quad gb3 gates@xadd_f3
 *@break nq_adders gb4 XMa4:2 || notch_quad gb4 gates@xadd_f4
-.include $ROOT/benches/fixture.inc
-.include $ROOT/benches/drivers_dc.inc
-vpd pd 0 0
-vfs fs 0 0
-* rp2 of the load resistors went singular in the first operating point at ss_hot; a 1 TOhm shunt a node fixes it
-.option rshunt=1e12
-* KLU reports singular matrices at the PSP noise nodes in the repeated operating points at ss_hot; the sparse
-* solver does not, and these AC runs are short
-.option sparse
-
-.control
-set num_threads=1
-set wr_singlescale
-compose span values -0.2 0 0.2
-let ix = 0
-while ix < 3
-  let iy = 0
-  while iy < 3
-    let hx = span[ix]/2
-    let hy = span[iy]/2
-    let nhx = -hx
-    let nhy = -hy
-    alter vxp dc = hx
-    alter vxn dc = nhx
-    alter vyp dc = hy
-    alter vyn dc = nhy
-    let xmv = span[ix]*1000
-    let ymv = span[iy]*1000
-    let np = 3*ix + iy
-    set n = "$&np"
-    foreach a 1 2 3 4
-      set tag = p{$n}a{$a}
-      * voltage injection
-      * the return side is the forward node less the 1 V injected
-      alter @v.xdut.%cut%vbrk_gb{$a}[acmag] = 1
-      ac dec 20 10k 20g
-      let vfw = v(xdut.%cut%gb{$a})
-      let vrt = vfw - 1
-      wrdata {$tag}_v.dat vfw vrt
-      alter @v.xdut.%cut%vbrk_gb{$a}[acmag] = 0
-      * current injection
-      alter @i.xdut.%cut%ibrk_gb{$a}[acmag] = 1
-      ac dec 20 10k 20g
-      wrdata {$tag}_i.dat i(v.xdut.%cut%vbrk_gb{$a})
-      alter @i.xdut.%cut%ibrk_gb{$a}[acmag] = 0
-      echo "{$tag} $&xmv $&ymv $a" >> loops.lst
-    end
-    let iy = iy + 1
-  end
-  let ix = ix + 1
-end
-.endc
+.include $ROOT/benches/adder_loops.inc
 .end
